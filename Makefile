@@ -1,0 +1,21 @@
+KIT ?= kits/sky130.tcl
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all test sqdiv_sky130 signoff clean
+
+all:
+	bin/apart $(KIT)
+
+test:
+	tclsh tests/all.tcl
+
+sqdiv_sky130: all
+	mkdir -p build/layout
+	$(MAGIC) layout/sky130/sqdiv.tcl > build/layout/sqdiv_magic.log 2>&1 </dev/null
+	test -s build/layout/sqdiv.mag
+
+signoff: sqdiv_sky130
+	signoff run signoff/sqdiv_sky130.toml
+
+clean:
+	rm -rf build

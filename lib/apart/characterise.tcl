@@ -1,0 +1,505 @@
+package require Tcl 8.6
+
+source [file join [file dirname [info script]] kit.tcl]
+source [file join [file dirname [info script]] wrdata.tcl]
+source [file join [file dirname [info script]] fit.tcl]
+
+namespace eval ::apart::characterise {
+    namespace export run plan deck ngspice check_log
+
+    variable program ngspice
+    variable sweep {start 0 stop 1.8 step 0.002}
+    variable drains {0.15 0.6}
+    variable bodies {0.3 0.6}
+    variable types {translinear p mirror n cascode n pmirror p pcascode p nbias n pbias p follower n}
+    variable ranges {
+        translinear {10e-9 1e-6}
+        mirror {1e-9 1e-6}
+        cascode {10e-9 1e-6}
+        pmirror {30e-9 1e-6}
+        pcascode {30e-9 1e-6}
+        nbias {1e-9 1e-6}
+        pbias {1e-9 1e-6}
+        follower {10e-9 1e-6}
+    }
+
+    # Every tenth sweep point (20 mV) goes into the capacitance table.
+    variable cap_stride 10
+
+    # The weak-inversion part for the least slope factor starts at this
+    # current, or at ten times the leakage where that is larger.
+    variable weak_floor 10e-12
+
+    # BSIM4 reports the intrinsic capacitances as charge derivatives
+    # (cgs = dQg/dVs, negative) and the overlap capacitances apart, so both
+    # are saved and combined.
+    variable cap_parameters {cgs cgd cgb cgso cgdo cgbo}
+
+    # The default gmin of 1 pS across every junction would set the leakage at
+    # V_SG = 0 near 0.6 pA at any width.
+    variable gmin 1e-15
+
+    variable spiceinit {
+        set ngbehavior=hsa
+        set ng_nomodcheck
+        set num_threads=1
+    }
+}
+
+# One record per instance in a deck. Followers get two more instances with
+# their source above the bulk. A geometry shared by two roles of one model
+# is placed once and takes the current range of its first role.
+proc ::apart::characterise::plan {kit {ranges {}}} {
+    variable types
+    variable bodies
+    set ranges [dict merge $::apart::characterise::ranges $ranges]
+    set records {}
+    set keys {}
+    set number 0
+    dict for {role geometries} [dict get $kit candidates] {
+        set model [dict get $kit devices $role]
+        foreach geometry $geometries {
+            lassign $geometry w l
+            set key $model/${w}x$l
+            set index [lsearch -exact $keys $key]
+            if {$index >= 0} {
+                set shared [lindex $records $index]
+                dict lappend shared roles $role
+                lset records $index $shared
+                continue
+            }
+            set variants [list 0]
+            if {$role eq "follower"} {
+                lappend variants {*}$bodies
+            }
+            foreach body $variants {
+                incr number
+                set record [dict create key $key model $model w $w l $l \
+                        type [dict get $types $role] roles [list $role] \
+                        range [dict get $ranges $role] body $body \
+                        instance xdevice$number meter vmeter$number]
+                lappend records $record
+                lappend keys [expr {$body == 0 ? $key : "$key@$body"}]
+            }
+        }
+    }
+    return $records
+}
+
+proc ::apart::characterise::Points {} {
+    variable sweep
+    expr {int(round(([dict get $sweep stop] - [dict get $sweep start]) / [dict get $sweep step])) + 1}
+}
+
+proc ::apart::characterise::Label {value} {
+    string map {. p - m} $value
+}
+
+proc ::apart::characterise::DataFile {name drain} {
+    return ${name}_drain[Label $drain].txt
+}
+
+proc ::apart::characterise::CapFile {name} {
+    return ${name}_caps.txt
+}
+
+proc ::apart::characterise::CapVector {record parameter} {
+    return "@m.[dict get $record instance].m[dict get $record model]\[$parameter\]"
+}
+
+proc ::apart::characterise::Current {record} {
+    return "i([dict get $record meter])"
+}
+
+proc ::apart::characterise::DrainSource {record} {
+    set body [dict get $record body]
+    if {$body != 0} {
+        return vdrain_b[Label $body]
+    }
+    return vdrain_[dict get $record type]
+}
+
+# Writes DIRECTORY/NAME.sp for one condition {name process vdd temp
+# passives} and returns its path.
+proc ::apart::characterise::deck {kit condition directory {records {}}} {
+    variable sweep
+    variable drains
+    variable bodies
+    variable cap_parameters
+    lassign $condition name process vdd temp passives
+    if {$records eq ""} {
+        set records [plan $kit]
+    }
+    set library [dict get $kit models library]
+    set section [dict get $kit models sections $process]
+    set first [lindex $drains 0]
+
+    set lines {}
+    lappend lines "* characterisation of [dict get $kit name] at $name: process $process, vdd $vdd V, $temp C, passives $passives"
+    lappend lines ".lib $library $section"
+    lappend lines ".temp $temp"
+    lappend lines ".option gmin=$::apart::characterise::gmin"
+    lappend lines ""
+
+    # supply and gate drive
+    lappend lines "vsupply vdd 0 $vdd"
+    lappend lines "vdrive drive 0 0"
+    lappend lines "egate_p vdd gate_p drive 0 1"
+    lappend lines "egate_n gate_n 0 drive 0 1"
+    lappend lines "vdrain_p vdd drain_p $first"
+    lappend lines "vdrain_n drain_n 0 $first"
+    foreach body $bodies {
+        set label [Label $body]
+        lappend lines "vsource_b$label source_b$label 0 $body"
+        lappend lines "egate_b$label gate_b$label source_b$label drive 0 1"
+        lappend lines "vdrain_b$label drain_b$label source_b$label $first"
+    }
+    lappend lines ""
+
+    # devices, each with its own ammeter
+    foreach record $records {
+        set instance [dict get $record instance]
+        set meter [dict get $record meter]
+        set node d_$instance
+        set body [dict get $record body]
+        set size "w=[dict get $record w] l=[dict get $record l]"
+        if {[dict get $record type] eq "p"} {
+            lappend lines "$instance $node gate_p vdd vdd [dict get $record model] $size"
+            lappend lines "$meter $node drain_p 0"
+        } elseif {$body == 0} {
+            lappend lines "$instance $node gate_n 0 0 [dict get $record model] $size"
+            lappend lines "$meter drain_n $node 0"
+        } else {
+            set label [Label $body]
+            lappend lines "$instance $node gate_b$label source_b$label 0 [dict get $record model] $size"
+            lappend lines "$meter drain_b$label $node 0"
+        }
+    }
+    lappend lines ""
+
+    set currents [lmap record $records {Current $record}]
+    set caps {}
+    foreach record $records {
+        if {[dict get $record body] == 0} {
+            foreach parameter $cap_parameters {
+                lappend caps [CapVector $record $parameter]
+            }
+        }
+    }
+    set sources [lsort -unique [lmap record $records {DrainSource $record}]]
+
+    lappend lines .control
+    lappend lines "set num_threads=1"
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    foreach vector [concat $currents $caps] {
+        lappend lines "save $vector"
+    }
+    foreach drain $drains {
+        foreach source $sources {
+            lappend lines "alter $source dc = $drain"
+        }
+        lappend lines "dc vdrive [dict get $sweep start] [dict get $sweep stop] [dict get $sweep step]"
+        lappend lines "wrdata [DataFile $name $drain] [join $currents]"
+    }
+    lappend lines "wrdata [CapFile $name] [join $caps]"
+    lappend lines .endc
+    lappend lines .end
+
+    file mkdir $directory
+    set path [file join $directory $name.sp]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+proc ::apart::characterise::WriteSpiceinit {directory} {
+    variable spiceinit
+    set channel [open [file join $directory .spiceinit] w]
+    foreach line [split [string trim $spiceinit] \n] {
+        puts $channel [string trim $line]
+    }
+    close $channel
+}
+
+# Raises an error naming the log and its first error line, or its last
+# line where ngspice failed without one.
+proc ::apart::characterise::check_log {log status {deck {}}} {
+    set channel [open $log r]
+
+    # ngspice ends its progress lines with a bare carriage return
+    fconfigure $channel -translation lf
+    set lines [split [read $channel] \n]
+    close $channel
+    set number 0
+    foreach line $lines {
+        incr number
+
+        # the deck's title is echoed and may hold any word
+        if {[string match "Circuit: *" $line]} {
+            continue
+        }
+        if {[regexp -nocase {\merror\M|\maborted\M|\minterrupted\M} $line]} {
+            set text [string trim [lindex [split $line \r] end]]
+            return -code error "ngspice $deck failed (exit code $status): $log:$number: $text"
+        }
+    }
+    if {$status != 0} {
+        while {[llength $lines] > 1 && [string trim [lindex $lines end]] eq ""} {
+            set lines [lrange $lines 0 end-1]
+        }
+        set text [string trim [lindex [split [lindex $lines end] \r] end]]
+        return -code error "ngspice $deck failed (exit code $status): $log:[llength $lines]: $text"
+    }
+}
+
+# Starts ngspice on a deck in the deck's folder, where it finds the
+# .spiceinit, and returns the channel of its merged output.
+proc ::apart::characterise::Start {deck} {
+    variable program
+    set here [pwd]
+    cd [file dirname $deck]
+    try {
+        set channel [open |[list {*}$program -b [file tail $deck] 2>@1] r]
+    } finally {
+        cd $here
+    }
+    fconfigure $channel -blocking 0 -translation binary
+    return $channel
+}
+
+proc ::apart::characterise::Finish {channel} {
+    fconfigure $channel -blocking 1
+    set status 0
+    try {
+        close $channel
+    } trap CHILDSTATUS {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } trap CHILDKILLED {message options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    return $status
+}
+
+proc ::apart::characterise::LogName {deck} {
+    return [file rootname $deck].log
+}
+
+# runs one deck to completion and checks its log
+proc ::apart::characterise::ngspice {deck} {
+    set log [LogName $deck]
+    set channel [Start $deck]
+    fconfigure $channel -blocking 1
+    set output [open $log w]
+    fconfigure $output -translation binary
+    fcopy $channel $output
+    close $output
+    check_log $log [Finish $channel] $deck
+    return $log
+}
+
+proc ::apart::characterise::Readable {channel deck output} {
+    variable Finished
+    puts -nonewline $output [read $channel]
+    if {[eof $channel]} {
+        close $output
+        set status [Finish $channel]
+        lappend Finished [list $deck $status]
+    }
+}
+
+# Runs the decks with at most jobs at once. After a failure no deck is
+# started, the running ones are waited for, and the first failure is raised.
+proc ::apart::characterise::RunAll {decks jobs} {
+    variable Finished
+    set Finished {}
+    set queue $decks
+    set running 0
+    set failure {}
+    while {[llength $queue] || $running} {
+        while {$failure eq "" && $running < $jobs && [llength $queue]} {
+            set queue [lassign $queue deck]
+            set output [open [LogName $deck] w]
+            fconfigure $output -translation binary
+            set channel [Start $deck]
+            fileevent $channel readable [list ::apart::characterise::Readable $channel $deck $output]
+            incr running
+        }
+        if {$running == 0} {
+            break
+        }
+        vwait ::apart::characterise::Finished
+        foreach result $Finished {
+            lassign $result deck status
+            incr running -1
+            if {$failure eq "" && [catch {check_log [LogName $deck] $status $deck} message]} {
+                set failure $message
+            }
+        }
+        set Finished {}
+    }
+    if {$failure ne ""} {
+        return -code error $failure
+    }
+}
+
+proc ::apart::characterise::Pairs {voltages currents} {
+    lmap voltage $voltages current $currents {
+        list [format %.6g $voltage] [format %.7g $current]
+    }
+}
+
+proc ::apart::characterise::Number {value} {
+    format %.7g $value
+}
+
+# fits of one device at one condition from its sweeps and cap columns
+proc ::apart::characterise::Device {record condition sweeps bodies caps} {
+    variable drains
+    variable weak_floor
+    variable cap_stride
+    lassign $condition name process vdd temp passives
+    set ut [::apart::fit::thermal_voltage $temp]
+    lassign $drains lower upper
+    set saturated [dict get $sweeps $upper]
+    set range [dict get $record range]
+    lassign $range low high
+
+    set exponential [::apart::fit::exponential $saturated $ut $range]
+    set n_low [::apart::fit::local_n $saturated $ut $low]
+    set n_high [::apart::fit::local_n $saturated $ut $high]
+    set leakage [lindex $saturated 0 1]
+    set floor [expr {max($weak_floor, 10.0 * abs($leakage))}]
+    set n_weak [::apart::fit::least_n $saturated $ut $floor $high]
+    set i_spec [::apart::fit::specific_current $saturated $ut $n_weak]
+    set ratios [::apart::fit::output_ratio [dict get $sweeps $lower] $saturated \
+            [expr {$upper - $lower}] [::apart::fit::range_currents $range]]
+
+    set table {}
+    for {set index 0} {$index < [llength $saturated]} {incr index $cap_stride} {
+        set current [lindex $saturated $index 1]
+        if {$current <= 0} {
+            continue
+        }
+        set row [list [Number $current]]
+        foreach intrinsic {cgs cgd cgb} overlap {cgso cgdo cgbo} {
+            lappend row [Number [expr {[lindex [dict get $caps $overlap] $index] - [lindex [dict get $caps $intrinsic] $index]}]]
+        }
+        lappend table $row
+    }
+
+    set device [dict create \
+            model [dict get $record model] w [dict get $record w] l [dict get $record l] \
+            type [dict get $record type] roles [dict get $record roles] \
+            process $process vdd $vdd temp $temp ut [Number $ut] range $range \
+            i_s [Number [dict get $exponential i_s]] n [Number [dict get $exponential n]] \
+            n_ends [list [Number $n_low] [Number $n_high]] \
+            n_spread [Number [expr {abs($n_high - $n_low)}]] \
+            n_weak [Number $n_weak] i_spec [Number $i_spec] \
+            gds_ratio [lmap pair $ratios {list [lindex $pair 0] [Number [lindex $pair 1]]}] \
+            leakage $leakage sweep $sweeps]
+    if {[dict size $bodies]} {
+        dict set device body $bodies
+    }
+    dict set device caps $table
+    return $device
+}
+
+# reads the three wrdata files of one condition into device dictionaries
+proc ::apart::characterise::Collect {condition directory records} {
+    variable drains
+    variable cap_parameters
+    set name [lindex $condition 0]
+    set points [Points]
+    set currents [lmap record $records {Current $record}]
+    set data {}
+    foreach drain $drains {
+        dict set data $drain [::apart::wrdata::read [file join $directory [DataFile $name $drain]] $currents $points]
+    }
+    set vectors {}
+    foreach record $records {
+        if {[dict get $record body] == 0} {
+            foreach parameter $cap_parameters {
+                lappend vectors [CapVector $record $parameter]
+            }
+        }
+    }
+    set capdata [::apart::wrdata::read [file join $directory [CapFile $name]] $vectors $points]
+
+    # sweeps per key and body
+    set sweeps {}
+    foreach record $records {
+        foreach drain $drains {
+            set table [dict get $data $drain]
+            dict set sweeps [dict get $record key] [dict get $record body] $drain \
+                    [Pairs [dict get $table scale] [dict get $table [Current $record]]]
+        }
+    }
+
+    set devices {}
+    foreach record $records {
+        if {[dict get $record body] != 0} {
+            continue
+        }
+        set key [dict get $record key]
+        set bodies [dict remove [dict get $sweeps $key] 0]
+        set caps {}
+        foreach parameter $cap_parameters {
+            dict set caps $parameter [dict get $capdata [CapVector $record $parameter]]
+        }
+        if {[catch {Device $record $condition [dict get $sweeps $key 0] $bodies $caps} device]} {
+            return -code error "$name, $key: $device"
+        }
+        dict set devices $key $device
+    }
+    return $devices
+}
+
+proc ::apart::characterise::WriteDevices {path kit devices} {
+    set channel [open $path w]
+    puts $channel "# generated by apart::characterise::run from the [dict get $kit name] kit dictionary"
+    puts $channel "set devices {}"
+    dict for {corner entries} $devices {
+        dict for {key device} $entries {
+            puts $channel ""
+            puts $channel "dict set devices [list $corner] [list $key] {"
+            dict for {field value} $device {
+                puts $channel "    [list $field] [list $value]"
+            }
+            puts $channel "}"
+        }
+    }
+    close $channel
+}
+
+# Characterises every corner and crossing of the kit into builddir and
+# returns the devices dictionary that builddir/devices.tcl sets.
+proc ::apart::characterise::run {kit builddir {ranges {}}} {
+    set directory [file join $builddir char]
+    file mkdir $directory
+    WriteSpiceinit $directory
+    set records [plan $kit $ranges]
+    set conditions [::apart::kit::conditions $kit]
+
+    set decks {}
+    foreach condition $conditions {
+        set name [lindex $condition 0]
+        foreach drain $::apart::characterise::drains {
+            file delete [file join $directory [DataFile $name $drain]]
+        }
+        file delete [file join $directory [CapFile $name]]
+        lappend decks [deck $kit $condition $directory $records]
+    }
+    set jobs [expr {min([exec nproc], [llength $decks])}]
+    RunAll $decks $jobs
+
+    set devices {}
+    foreach condition $conditions {
+        dict set devices [lindex $condition 0] [Collect $condition $directory $records]
+    }
+    WriteDevices [file join $builddir devices.tcl] $kit $devices
+    return $devices
+}
+
+package provide apart::characterise 0.1

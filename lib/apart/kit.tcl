@@ -1,0 +1,301 @@
+package require Tcl 8.6
+
+namespace eval ::apart::kit {
+    namespace export read conditions
+
+    variable names {sky130 sg13g2}
+    variable keys {
+        name supply unit_current divisor_current templates temperature
+        corners crossings devices candidates models
+    }
+    variable roles {translinear mirror cascode pmirror pcascode nbias pbias follower capacitor resistor}
+    variable transistor_roles {translinear mirror cascode pmirror pcascode nbias pbias follower}
+    variable passives {nominal high low}
+
+    # limits of a plausible kit, not of a particular process
+    variable temperature_limits {-55 150}
+    variable supply_limit 5.0
+    variable current_limit 1e-3
+
+    # pfet_01v8 is binned up to this width, so wider devices are repeated
+    # instances.
+    variable width_limit 100
+}
+
+proc ::apart::kit::read {path} {
+    variable keys
+
+    if {![file readable $path]} {
+        return -code error "kit $path: cannot read the file"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+
+    # evaluate the kit in a safe interpreter
+    set interpreter [interp create -safe]
+    try {
+        if {[catch {$interpreter eval $text} message]} {
+            return -code error "kit $path: $message"
+        }
+        if {![$interpreter eval {info exists kit}]} {
+            return -code error "kit $path: the file does not set kit"
+        }
+        set kit [$interpreter eval {set kit}]
+    } finally {
+        interp delete $interpreter
+    }
+
+    if {[catch {dict size $kit}]} {
+        return -code error "kit $path: kit is not a dictionary"
+    }
+
+    # keys
+    foreach key [dict keys $kit] {
+        if {$key ni $keys} {
+            return -code error "kit $path: unknown key $key"
+        }
+    }
+    foreach key $keys {
+        if {![dict exists $kit $key]} {
+            return -code error "kit $path: missing key $key"
+        }
+    }
+
+    # values
+    try {
+        CheckName [dict get $kit name]
+        CheckBounds supply [dict get $kit supply] {nominal min max} 0 $::apart::kit::supply_limit
+        set supply [dict get $kit supply]
+        if {[dict get $supply nominal] < [dict get $supply min]
+                || [dict get $supply nominal] > [dict get $supply max]} {
+            Fail supply "nominal [dict get $supply nominal] lies outside min [dict get $supply min] to max [dict get $supply max]"
+        }
+        foreach key {unit_current divisor_current} {
+            CheckBounds $key [dict get $kit $key] {min max} 0 $::apart::kit::current_limit
+        }
+        CheckTemplates [dict get $kit templates]
+        CheckBounds temperature [dict get $kit temperature] {min max} {*}$::apart::kit::temperature_limits
+        set sections [CheckModels [dict get $kit models]]
+        set names {}
+        foreach key {corners crossings} {
+            lappend names {*}[CheckConditions $key [dict get $kit $key] $kit $sections $names]
+        }
+        CheckDevices [dict get $kit devices]
+        CheckCandidates [dict get $kit candidates] [dict get $kit devices]
+    } trap {APART KIT} {message} {
+        return -code error "kit $path: $message"
+    }
+
+    dict set kit models library [ExpandEnvironment [dict get $kit models library] $path]
+    return $kit
+}
+
+proc ::apart::kit::conditions {kit} {
+    set result {}
+    foreach key {corners crossings} {
+        dict for {name condition} [dict get $kit $key] {
+            lappend result [list $name [dict get $condition process] \
+                    [dict get $condition vdd] [dict get $condition temp] \
+                    [dict get $condition passives]]
+        }
+    }
+    return $result
+}
+
+proc ::apart::kit::Fail {key message} {
+    return -code error -errorcode {APART KIT} "key $key: $message"
+}
+
+proc ::apart::kit::IsNumber {value} {
+    expr {[string is double -strict $value] && $value == $value
+            && abs($value) < 1e300}
+}
+
+proc ::apart::kit::IsDictionary {value} {
+    expr {![catch {dict size $value}]}
+}
+
+proc ::apart::kit::CheckName {name} {
+    variable names
+    if {$name ni $names} {
+        Fail name "unknown kit $name (known kits are [join $names {, }])"
+    }
+}
+
+# A dictionary of numbers with exactly the fields given, each within low
+# (exclusive when zero) and high, and min not above max.
+proc ::apart::kit::CheckBounds {key value fields low high} {
+    if {![IsDictionary $value]} {
+        Fail $key "not a dictionary of [join $fields {, }]"
+    }
+    foreach field [dict keys $value] {
+        if {$field ni $fields} {
+            Fail $key "unknown field $field"
+        }
+    }
+    foreach field $fields {
+        if {![dict exists $value $field]} {
+            Fail $key "missing field $field"
+        }
+        set number [dict get $value $field]
+        if {![IsNumber $number]} {
+            Fail $key "$field $number is not a number"
+        }
+        if {$low == 0 && $number <= 0} {
+            Fail $key "$field $number is not positive"
+        }
+        if {$number < $low || $number > $high} {
+            Fail $key "$field $number lies outside $low to $high"
+        }
+    }
+    if {[dict get $value min] > [dict get $value max]} {
+        Fail $key "min [dict get $value min] lies above max [dict get $value max]"
+    }
+}
+
+proc ::apart::kit::CheckTemplates {value} {
+    if {![string is integer -strict $value] || $value < 1} {
+        Fail templates "$value is not a positive integer"
+    }
+}
+
+proc ::apart::kit::CheckModels {models} {
+    if {![IsDictionary $models]} {
+        Fail models "not a dictionary of library and sections"
+    }
+    foreach field [dict keys $models] {
+        if {$field ni {library sections}} {
+            Fail models "unknown field $field"
+        }
+    }
+    foreach field {library sections} {
+        if {![dict exists $models $field]} {
+            Fail models "missing field $field"
+        }
+    }
+    if {[string trim [dict get $models library]] eq ""} {
+        Fail models "library is empty"
+    }
+    set sections [dict get $models sections]
+    if {![IsDictionary $sections] || [dict size $sections] == 0} {
+        Fail models "sections is not a dictionary of process to library section"
+    }
+    return [dict keys $sections]
+}
+
+# Corners and crossings share one form and one name space.
+proc ::apart::kit::CheckConditions {key conditions kit processes taken} {
+    variable passives
+    if {![IsDictionary $conditions]} {
+        Fail $key "not a dictionary of conditions"
+    }
+    if {$key eq "corners" && [dict size $conditions] == 0} {
+        Fail $key "no corner is given"
+    }
+    set supply [dict get $kit supply]
+    set temperature [dict get $kit temperature]
+    set fields {process vdd temp passives}
+    dict for {name condition} $conditions {
+        set label "$key $name"
+        if {$name in $taken} {
+            Fail $label "the name is used twice"
+        }
+        lappend taken $name
+        if {![IsDictionary $condition]} {
+            Fail $label "not a dictionary of [join $fields {, }]"
+        }
+        foreach field [dict keys $condition] {
+            if {$field ni $fields} {
+                Fail $label "unknown field $field"
+            }
+        }
+        foreach field $fields {
+            if {![dict exists $condition $field]} {
+                Fail $label "missing field $field"
+            }
+        }
+        set process [dict get $condition process]
+        if {$process ni $processes} {
+            Fail $label "process $process has no section in models"
+        }
+        set vdd [dict get $condition vdd]
+        if {![IsNumber $vdd] || $vdd < [dict get $supply min]
+                || $vdd > [dict get $supply max]} {
+            Fail $label "vdd $vdd lies outside the supply range [dict get $supply min] to [dict get $supply max]"
+        }
+        set temp [dict get $condition temp]
+        if {![IsNumber $temp] || $temp < [dict get $temperature min]
+                || $temp > [dict get $temperature max]} {
+            Fail $label "temp $temp lies outside the temperature range [dict get $temperature min] to [dict get $temperature max]"
+        }
+        if {[dict get $condition passives] ni $passives} {
+            Fail $label "passives [dict get $condition passives] is not one of [join $passives {, }]"
+        }
+    }
+    return [dict keys $conditions]
+}
+
+proc ::apart::kit::CheckDevices {devices} {
+    variable roles
+    if {![IsDictionary $devices]} {
+        Fail devices "not a dictionary of role to model"
+    }
+    foreach role [dict keys $devices] {
+        if {$role ni $roles} {
+            Fail devices "unknown role $role"
+        }
+    }
+    foreach role $roles {
+        if {![dict exists $devices $role]} {
+            Fail devices "missing role $role"
+        }
+        set model [dict get $devices $role]
+        if {[llength $model] != 1 || $model eq ""} {
+            Fail devices "role $role names no single model"
+        }
+    }
+}
+
+proc ::apart::kit::CheckCandidates {candidates devices} {
+    variable transistor_roles
+    variable width_limit
+    if {![IsDictionary $candidates]} {
+        Fail candidates "not a dictionary of role to geometries"
+    }
+    foreach role [dict keys $candidates] {
+        if {$role ni $transistor_roles} {
+            Fail candidates "unknown role $role"
+        }
+    }
+    foreach role $transistor_roles {
+        if {![dict exists $candidates $role] || [llength [dict get $candidates $role]] == 0} {
+            Fail candidates "missing role $role"
+        }
+        foreach geometry [dict get $candidates $role] {
+            if {[llength $geometry] != 2} {
+                Fail candidates "$role geometry {$geometry} is not {w l}"
+            }
+            lassign $geometry w l
+            if {![IsNumber $w] || ![IsNumber $l] || $w <= 0 || $l <= 0} {
+                Fail candidates "$role geometry {$geometry} needs a positive w and l"
+            }
+            if {$w > $width_limit} {
+                Fail candidates "$role geometry {$geometry} has w above $width_limit um"
+            }
+        }
+    }
+}
+
+proc ::apart::kit::ExpandEnvironment {text path} {
+    while {[regexp {\$(\{([A-Za-z_][A-Za-z0-9_]*)\}|([A-Za-z_][A-Za-z0-9_]*))} $text match - braced plain]} {
+        set name [expr {$braced ne "" ? $braced : $plain}]
+        if {![info exists ::env($name)]} {
+            return -code error "kit $path: key models: library names \$$name, which is not set in the environment"
+        }
+        set text [string map [list $match $::env($name)] $text]
+    }
+    return $text
+}
+
+package provide apart::kit 0.1

@@ -1,0 +1,110 @@
+package require tcltest
+
+namespace eval ::apart::test::characterise {
+    namespace import ::tcltest::*
+
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    source [file join $root lib apart characterise.tcl]
+
+    variable kit [::apart::kit::read [file join $root kits sky130.tcl]]
+    variable scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] apart_characterise_[pid]]
+    file mkdir $scratch
+
+    # one corner and one geometry per role, so that ngspice loads the
+    # models once
+    variable small $kit
+    dict set small corners [dict create tt [dict get $kit corners tt]]
+    dict set small crossings {}
+    dict set small candidates {
+        translinear {{25 0.5}}
+        mirror {{2 4}}
+        cascode {{4 1}}
+        pmirror {{8 4}}
+        pcascode {{4 1}}
+        nbias {{1 8}}
+        pbias {{4 1}}
+        follower {{10 0.5}}
+    }
+
+    proc lines {path} {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        split $text \n
+    }
+
+    test characterise-1.1 {the plan places every candidate, followers three times} -body {
+        set records [::apart::characterise::plan $kit]
+        list [llength $records] \
+                [llength [lsearch -all -index 1 [lmap r $records {list [dict get $r key] [dict get $r type]}] p]] \
+                [lmap r [lsearch -all -inline -glob [lmap r $records {list [dict get $r key] [dict get $r body]}] *lvt/20x0.5*] {lindex $r 1}]
+    } -result {21 8 {0 0.3 0.6}}
+
+    test characterise-1.2 {a geometry shared by two roles is placed once} -body {
+        set shared $kit
+        dict set shared candidates pbias {{25 0.5} {2 4}}
+        set records [::apart::characterise::plan $shared]
+        list [llength $records] [dict get [lindex $records 0] roles] [dict get [lindex $records 0] range]
+    } -result {19 {translinear pbias} {10e-9 1e-6}}
+
+    test characterise-2.1 {the tt deck loads the models once and sweeps twice} -body {
+        set deck [::apart::characterise::deck $kit {tt tt 1.2 27 nominal} $scratch]
+        set text [lines $deck]
+        list [llength [lsearch -all $text .lib*]] \
+                [lsearch -inline $text .lib*] \
+                [lsearch -inline $text .temp*] \
+                [lsearch -inline $text vsupply*] \
+                [llength [lsearch -all $text {set num_threads=1}]] \
+                [llength [lsearch -all $text {dc vdrive 0 1.8 0.002}]] \
+                [llength [lsearch -all $text {wrdata tt_drain0p15.txt *}]] \
+                [llength [lsearch -all $text {wrdata tt_drain0p6.txt *}]] \
+                [llength [lsearch -all $text {wrdata tt_caps.txt *}]] \
+                [llength [lsearch -all $text xdevice*]] \
+                [llength [lsearch -all $text {vmeter* d_xdevice* drain_p 0}]]
+    } -result [list 1 ".lib [dict get $kit models library] tt" {.temp 27} {vsupply vdd 0 1.2} 1 2 1 1 1 21 8]
+
+    test characterise-2.2 {source and bulk sit at vdd for PMOS and above ground for the body sweeps} -body {
+        set text [lines [::apart::characterise::deck $kit {sf_hot_high sf 1.3 85 nominal} $scratch]]
+        list [lsearch -inline $text .lib*] [lsearch -inline $text .temp*] \
+                [lsearch -inline $text {xdevice1 *}] [lsearch -inline $text {xdevice9 *}] \
+                [lsearch -inline $text {xdevice14 *}] [lsearch -inline $text {vmeter14 *}]
+    } -result [list ".lib [dict get $kit models library] sf" {.temp 85} \
+            {xdevice1 d_xdevice1 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5} \
+            {xdevice9 d_xdevice9 gate_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4} \
+            {xdevice14 d_xdevice14 gate_b0p3 source_b0p3 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5} \
+            {vmeter14 drain_b0p3 d_xdevice14 0}]
+
+    test characterise-3.1 {a small kit runs through ngspice into devices.tcl} -body {
+        set build [file join $scratch build]
+        ::apart::characterise::run $small $build
+        set devices [apply {{path} {
+            source $path
+            return $devices
+        }} [file join $build devices.tcl]]
+        set device [dict get $devices tt sky130_fd_pr__pfet_01v8/25x0.5]
+        set follower [dict get $devices tt sky130_fd_pr__nfet_01v8_lvt/10x0.5]
+        set v100 [::apart::fit::vgs_at $device 100e-9]
+        set v600 [::apart::fit::vgs_at $device 600e-9]
+        set caps [::apart::fit::caps_at $device 600e-9]
+        list [dict keys $devices] [llength [dict keys [dict get $devices tt]]] [dict keys $device] \
+                [expr {[dict get $device n] > 1.2 && [dict get $device n] < 2.5}] \
+                [expr {0.6 < $v100 && $v100 < $v600 && $v600 < 1.0}] \
+                [expr {[dict get $caps cgs] > 0 && [dict get $caps cgd] > 0 && [dict get $caps cgb] > 0}] \
+                [llength [dict get $device sweep 0.15]] [dict keys [dict get $follower body]] \
+                [expr {[::apart::fit::vgs_at $follower 300e-9 0.6 0.6] > [::apart::fit::vgs_at $follower 300e-9]}]
+    } -result {tt 4 {model w l type roles process vdd temp ut range i_s n n_ends n_spread n_weak i_spec gds_ratio leakage sweep caps} 1 1 1 901 {0.3 0.6} 1}
+
+    test characterise-3.2 {a truncated data file stops the tool and names the file and line} -body {
+        set directory [file join $scratch build char]
+        set path [file join $directory tt_drain0p6.txt]
+        set lines [lines $path]
+        set channel [open $path w]
+        puts -nonewline $channel [join [lrange $lines 0 400] \n]
+        close $channel
+        ::apart::characterise::Collect {tt tt 1.2 27 nominal} $directory [::apart::characterise::plan $small]
+    } -returnCodes error -match glob -result {*/tt_drain0p6.txt:401: the last line has no line end*}
+
+    file delete -force $scratch
+    cleanupTests
+}
+namespace delete ::apart::test::characterise
