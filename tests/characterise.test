@@ -37,8 +37,8 @@ namespace eval ::apart::test::characterise {
         set records [::apart::characterise::plan $kit]
         list [llength $records] \
                 [llength [lsearch -all -index 1 [lmap r $records {list [dict get $r key] [dict get $r type]}] p]] \
-                [lmap r [lsearch -all -inline -glob [lmap r $records {list [dict get $r key] [dict get $r body]}] *lvt/20x0.5*] {lindex $r 1}]
-    } -result {21 8 {0 0.3 0.6}}
+                [lmap r [lsearch -all -inline -glob [lmap r $records {list [dict get $r key] [dict get $r body]}] *lvt/10x0.5*] {lindex $r 1}]
+    } -result {19 7 {0 0.3 0.6}}
 
     test characterise-1.2 {a geometry shared by two roles is placed once} -body {
         set shared $kit
@@ -61,18 +61,18 @@ namespace eval ::apart::test::characterise {
                 [llength [lsearch -all $text {wrdata tt_caps.txt *}]] \
                 [llength [lsearch -all $text xdevice*]] \
                 [llength [lsearch -all $text {vmeter* d_xdevice* drain_p 0}]]
-    } -result [list 1 ".lib [dict get $kit models library] tt" {.temp 27} {vsupply vdd 0 1.2} 1 2 1 1 1 21 8]
+    } -result [list 1 ".lib [dict get $kit models library] tt" {.temp 27} {vsupply vdd 0 1.2} 1 2 1 1 1 19 7]
 
     test characterise-2.2 {source and bulk sit at vdd for PMOS and above ground for the body sweeps} -body {
         set text [lines [::apart::characterise::deck $kit {sf_hot_high sf 1.3 85 nominal} $scratch]]
         list [lsearch -inline $text .lib*] [lsearch -inline $text .temp*] \
                 [lsearch -inline $text {xdevice1 *}] [lsearch -inline $text {xdevice9 *}] \
-                [lsearch -inline $text {xdevice14 *}] [lsearch -inline $text {vmeter14 *}]
+                [lsearch -inline $text {xdevice* gate_b0p3 *}] [lsearch -inline $text {vmeter* drain_b0p3 *}]
     } -result [list ".lib [dict get $kit models library] sf" {.temp 85} \
             {xdevice1 d_xdevice1 gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5} \
-            {xdevice9 d_xdevice9 gate_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4} \
-            {xdevice14 d_xdevice14 gate_b0p3 source_b0p3 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5} \
-            {vmeter14 drain_b0p3 d_xdevice14 0}]
+            {xdevice9 d_xdevice9 gate_n 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8} \
+            {xdevice12 d_xdevice12 gate_b0p3 source_b0p3 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5} \
+            {vmeter12 drain_b0p3 d_xdevice12 0}]
 
     test characterise-3.1 {a small kit runs through ngspice into devices.tcl} -body {
         set build [file join $scratch build]
@@ -92,7 +92,7 @@ namespace eval ::apart::test::characterise {
                 [expr {[dict get $caps cgs] > 0 && [dict get $caps cgd] > 0 && [dict get $caps cgb] > 0}] \
                 [llength [dict get $device sweep 0.15]] [dict keys [dict get $follower body]] \
                 [expr {[::apart::fit::vgs_at $follower 300e-9 0.6 0.6] > [::apart::fit::vgs_at $follower 300e-9]}]
-    } -result {tt 4 {model w l type roles process vdd temp ut range i_s n n_ends n_spread n_weak i_spec gds_ratio leakage sweep caps} 1 1 1 901 {0.3 0.6} 1}
+    } -result {tt 8 {model w l type roles process vdd temp ut range i_s n n_ends n_spread n_weak i_spec gds_ratio leakage sweep caps} 1 1 1 901 {0.3 0.6} 1}
 
     test characterise-3.2 {a truncated data file stops the tool and names the file and line} -body {
         set directory [file join $scratch build char]
