@@ -6,7 +6,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 all:
 	bin/apart $(KIT)
 
-test:
+test: all
 	tclsh tests/all.tcl
 
 sqdiv_sky130: all

@@ -1,0 +1,32 @@
+# Apart-Sizer
+
+Apart-Sizer is a Tcl sizing tool for weak-inversion translinear blocks on SKY130. It reads a one-page target dictionary for a kit, characterises the kit's devices in ngspice, sizes the block, and writes the netlist, the ngspice testbenches and a Magic layout script. Its first block is the two-quadrant squarer/divider unit of "A Micropower Current-Mode Euclidean Distance Calculator for Pattern Recognition" (Farshidi), section 3, built with a class-B split that carries a standing current and a follower on every forced node. The design and its figures are in doc/design.rst, and the findings of the plan's review are in doc/design_review.rst.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | runs `bin/apart kits/sky130.tcl`: characterisation, sizing with its assertions, and the netlist, bench and layout writers |
+| `make test` | runs `make` and then the test suite, tests/all.tcl, which ends with the line "N passed, N failed" |
+| `make sqdiv_sky130` | builds the unit's layout into build/layout with Magic |
+| `make signoff` | runs `signoff run signoff/sqdiv_sky130.toml` |
+
+`make test` is the test command. Tests listed in tests/misses are known failures. They still run, they are printed by name, and they are not counted in the closing line.
+
+## Tools
+
+The project needs Tcl 8.6 with tcltest, GNU make, ngspice, Magic, netgen, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff` judges the design and is never changed or re-implemented here. Its last line is its verdict, and only a last line of SIGNOFF PASS is signed off. A verdict of SIGNOFF OPEN means that everything that failed stands in signoff/pending, with its reason.
+
+## Outputs
+
+| File | Written by | Contents |
+|---|---|---|
+| build/sky130/devices.tcl | characterisation | sweeps, fits, I_spec, g_ds/I and gate capacitances per corner, crossing and geometry |
+| build/sky130/passives.tcl | characterisation | MiM density and poly resistance per passive corner |
+| build/sky130/sizing.tcl | sizing | the design choices and the per-unit geometry table |
+| build/sky130/sizing_report.txt | sizing | every assertion at every corner and crossing, the phase margins and the exact-match residual |
+| cells/sky130/sqdiv.spice | netlist writer | the unit's schematic |
+| benches/sky130/transfer.sp, step.sp | bench writer | the sign-off benches of the unit |
+| layout/sky130/sqdiv.tcl | layout writer | the Magic script of the unit |
+
+The files under cells, benches and layout are committed with their generator, and the first line of each names the command that rebuilds it.
