@@ -5,6 +5,7 @@ namespace eval apart::layout {
     # minimum length and gate-to-poly-contact distance of the generator
     variable models {
         sky130_fd_pr__pfet_01v8         {class pmos terminals {d g s b} params {w l} lmin 0.15 gate 0.32}
+        sky130_fd_pr__pfet_01v8_lvt     {class pmos terminals {d g s b} params {w l} lmin 0.35 gate 0.32}
         sky130_fd_pr__nfet_01v8         {class nmos terminals {d g s b} params {w l} lmin 0.15 gate 0.275}
         sky130_fd_pr__nfet_01v8_lvt     {class nmos terminals {d g s b} params {w l} lmin 0.15 gate 0.275}
         sky130_fd_pr__nfet_03v3_nvt     {class thick terminals {d g s b} params {w l} lmin 0.5 gate 0.275}
@@ -20,7 +21,7 @@ namespace eval apart::layout {
     variable limits {
         wmax 100 finger 15 wfinger 0.42
         capmin 2 capmax 30
-        segments {10 20} segmentmin 1
+        segments {10 20 40} segmentmin 1
     }
 }
 
@@ -43,6 +44,7 @@ proc apart::layout::write {geometry path} {
             }
         }
     }
+    file mkdir [file dirname $path]
     set channel [open $path w]
     puts -nonewline $channel [script $chosen]
     close $channel
@@ -144,7 +146,7 @@ proc apart::layout::read_devices {geometry} {
     return $devices
 }
 
-# supply, ground and size checks
+# supply and ground
 
 proc apart::layout::common_net {devices classes terminal role} {
     set net ""
@@ -158,19 +160,6 @@ proc apart::layout::common_net {devices classes terminal role} {
         }
     }
     return $net
-}
-
-proc apart::layout::check_groups {devices} {
-    set first [dict create]
-    foreach device $devices {
-        set key [list [dict get $device group] [dict get $device class]]
-        set size [list [dict get $device model] [dict get $device sizes]]
-        if {![dict exists $first $key]} {
-            dict set first $key [list [dict get $device name] $size]
-        } elseif {[lindex [dict get $first $key] 1] ne $size} {
-            error "device [dict get $device name]: group '[dict get $device group]' needs equal sizes, and [lindex [dict get $first $key] 0] differs"
-        }
-    }
 }
 
 # the floor plan
@@ -199,12 +188,13 @@ proc apart::layout::fingers {w matched} {
     return $count
 }
 
+# devices of one group and one size are matched to each other
 proc apart::layout::groups_of {devices class} {
     set order {}
     set members [dict create]
     foreach device $devices {
         if {[dict get $device class] ne $class} continue
-        set group [dict get $device group]
+        set group [list [dict get $device group] [dict get $device model] [dict get $device sizes]]
         if {![dict exists $members $group]} {
             lappend order $group
             dict set members $group {}
@@ -341,34 +331,57 @@ proc apart::layout::res_pairs {devices longest} {
     return [list $pairs $middle]
 }
 
-# first fit by decreasing width, each row keeping the table order
+# A sequence wider than a row is folded into rows of equal chunks, each
+# starting at the left edge. Chunk j and the last but j of a palindrome are
+# mirrors, so the folded group keeps its common centroid.
+proc apart::layout::fold {sequence width} {
+    set count [llength $sequence]
+    for {set rows 2} {$rows < $count} {incr rows} {
+        if {$count % $rows == 0 && [sequence_width [lrange $sequence 0 [expr {$count / $rows - 1}]]] + 1.0 <= $width} {
+            break
+        }
+    }
+    set size [expr {$count / $rows}]
+    return [lmap row [lsearch -all [lrepeat $rows x] x] {
+        lrange $sequence [expr {$row * $size}] [expr {($row + 1) * $size - 1}]
+    }]
+}
+
+# folded chunks first, then first fit by decreasing width, each row keeping the table order
 proc apart::layout::pack_rows {sequences width} {
+    set rows {}
+    set used {}
     set order {}
     set index 0
     foreach sequence $sequences {
-        lappend order [list $index [expr {[sequence_width $sequence] + 1.0}]]
+        set need [expr {[sequence_width $sequence] + 1.0}]
+        if {$need > $width && [llength $sequence] > 1} {
+            foreach chunk [fold $sequence $width] {
+                lappend rows [list [list -1 $chunk]]
+                lappend used [expr {[sequence_width $chunk] + 1.0}]
+            }
+        } else {
+            lappend order [list $index $need $sequence]
+        }
         incr index
     }
-    set order [lsort -real -decreasing -index 1 $order]
-    set rows {}
-    set used {}
-    foreach item $order {
-        lassign $item index need
+    foreach item [lsort -real -decreasing -index 1 $order] {
+        lassign $item index need sequence
         set placed 0
         for {set row 0} {$row < [llength $rows]} {incr row} {
             if {[lindex $used $row] + $need <= $width} {
-                lset rows $row [concat [lindex $rows $row] $index]
+                lset rows $row [concat [lindex $rows $row] [list [list $index $sequence]]]
                 lset used $row [expr {[lindex $used $row] + $need}]
                 set placed 1
                 break
             }
         }
         if {!$placed} {
-            lappend rows [list $index]
+            lappend rows [list [list $index $sequence]]
             lappend used $need
         }
     }
-    return [lmap row $rows {lmap index [lsort -integer $row] {lindex $sequences $index}}]
+    return [lmap row $rows {lmap item [lsort -integer -index 0 $row] {lindex $item 1}}]
 }
 
 proc apart::layout::survey {geometry segment} {
@@ -382,7 +395,6 @@ proc apart::layout::survey {geometry segment} {
         error "the geometry table lists no ports"
     }
     set devices [read_devices $geometry]
-    check_groups $devices
 
     set supply [common_net $devices pmos b "n-well net"]
     set ground [common_net $devices {nmos thick} b "substrate net"]
@@ -414,7 +426,7 @@ proc apart::layout::survey {geometry segment} {
         foreach entry [groups_of $devices $class] {
             set sequence [mos_sequence [lindex $entry 1]]
             dict lappend sequences $class $sequence
-            set widest [expr {max($widest, [sequence_width $sequence])}]
+            set widest [expr {max($widest, [sequence_width [lrange $sequence 0 0]])}]
         }
     }
     lassign [cap_pairs $devices] cappairs capmiddle
