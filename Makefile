@@ -1,18 +1,23 @@
 KIT ?= kits/sky130.tcl
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIZED = build/sky130/sizing.tcl
 
 .PHONY: all test sqdiv_sky130 signoff clean
 
-all:
+all: $(SIZED)
+
+$(SIZED): $(KIT) bin/apart $(wildcard lib/apart/*.tcl)
 	bin/apart $(KIT)
 
 test: all
 	tclsh tests/all.tcl
 
-sqdiv_sky130: all
+build/layout/sqdiv.mag: $(SIZED) layout/sky130/sqdiv.tcl
 	mkdir -p build/layout
 	$(MAGIC) layout/sky130/sqdiv.tcl > build/layout/sqdiv_magic.log 2>&1 </dev/null
 	test -s build/layout/sqdiv.mag
+
+sqdiv_sky130: build/layout/sqdiv.mag
 
 signoff: sqdiv_sky130
 	signoff run signoff/sqdiv_sky130.toml

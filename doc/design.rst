@@ -170,6 +170,8 @@ The sizing report also prints the exact-match residual from the characterised g_
 Results
 -------
 
+The layout is drawn by layout/sky130/sqdiv.tcl into a 157 um by 242 um outline (37,929 um2). The sign-off run passes Magic and KLayout DRC, netgen LVS and extraction, and simulates the rows on the extracted netlist.
+
 .. list-table::
    :header-rows: 1
 
@@ -181,24 +183,32 @@ Results
      - Run
    * - transfer error
      - 1 % of 600 nA
-     - 1.86 %
-     - 4.08 %
-     - 2.45 %
-     - schematic run
+     - 1.99 %
+     - 4.37 %
+     - 2.66 %
+     - sign-off run
    * - supply current
      - 3.5 uA
      - 3.67 uA
-     - 3.57 uA
+     - 3.58 uA
      - 3.77 uA
-     - schematic run
+     - sign-off run
    * - settling
      - 300 ns
-     - 1791 ns
-     - 1710 ns
-     - 1833 ns
-     - schematic run
+     - 2465 ns
+     - not settled in the 3 us slot
+     - 2349 ns
+     - sign-off run
+   * - area (stretch)
+     - 4000 um2
+     - 37,929 um2
+     -
+     -
+     - sign-off run
 
-The transfer error is largest where the output is largest (I_u and I_v 200 nA apart at I_D = 200 nA) and at the exact matches, where the drain-voltage residual shows. The step settles slowly because the buffer loops ring, as their phase margin of about 10 degrees predicts, and the output takes about 1.7 us to stay within 2 %. These rows stay in signoff/pending.
+The schematic run gave 1.86 %, 4.08 % and 2.45 % for the transfer error and 1791, 1710 and 1833 ns for settling at tt, ss and ff. The transfer error is largest where the output is largest (I_u and I_v 200 nA apart at I_D = 200 nA) and at the exact matches, where the drain-voltage residual shows. The step settles slowly because the buffer loops ring, as their phase margin of about 10 degrees predicts. The three binding rows stay in signoff/pending. The area goes mostly into the routing channels and 3.8 mm of resistor poly.
+
+The transfer bench holds each grid point for 15 us in one transient and reads the output at the end of the hold. Separate operating points of the extracted netlist converged at ss to a state with a node at 300 V at one grid point, and the transient reaches each point from the one before.
 
 Attempts
 --------

@@ -11,34 +11,64 @@ proc ::apart::benches::Header {title command} {
         "x1 vdd 0 u v d out ibias sqdiv"
 }
 
-# DC over the grid of the transfer row; the input sources hang from their
-# own supply so that idd is the unit's current alone
+# the grid of the transfer row as a staircase in time, each point held until
+# the unit has settled and read at the end of its hold; separate operating
+# points of the extracted netlist can converge to non-physical states
 proc ::apart::benches::transfer {kit design command} {
+    set hold 15e-6
+    set edge 10e-9
     set lines [Header "transfer bench of the squarer/divider unit" $command]
     set percent [expr {[dict get $kit divisor_current max] * 1e9 / 100.0}]
-    lappend lines "iu source u 100n" "iv source v 100n" "id source d 200n" \
-        "ib source ibias [Engineering [dict get $design standing]]" \
-        "vout out 0 [dict get $design out_voltage]" \
-        ".control" "set num_threads=1" "let worst = 0" "let supply = 0"
     set low [dict get $kit unit_current min]
     set high [dict get $kit unit_current max]
     set inputs [list $low [expr {($low + $high) / 2.0}] $high]
     set low [dict get $kit divisor_current min]
     set high [dict get $kit divisor_current max]
     set divisors [list $low [expr {($low + $high) / 2.0}] $high]
+    set points {}
     foreach u $inputs {
         foreach v $inputs {
             foreach d $divisors {
-                set label u[expr {round($u * 1e9)}]_v[expr {round($v * 1e9)}]_d[expr {round($d * 1e9)}]
-                lappend lines "alter iu dc = [Engineering $u]" "alter iv dc = [Engineering $v]" \
-                    "alter id dc = [Engineering $d]" "op" \
-                    "let error = (i(vout) - [Engineering [expr {($u - $v) * ($u - $v) / $d}]]) * 1e9" \
-                    "let current = -i(vdd) * 1e6" \
-                    "echo error_na_$label = \$&error" \
-                    "if abs(error) > worst" "let worst = abs(error)" "end" \
-                    "if current > supply" "let supply = current" "end"
+                lappend points [list $u $v $d]
             }
         }
+    }
+
+    # one piecewise-linear source per input
+    foreach source {iu iv id} pin {u v d} index {0 1 2} {
+        set wave {}
+        set time 0.0
+        foreach point $points {
+            set value [Engineering [lindex $point $index]]
+            if {$time > 0} {
+                lappend wave [Engineering [expr {$time + $edge}]] $value
+            } else {
+                lappend wave 0 $value
+            }
+            set time [expr {$time + $hold}]
+            lappend wave [Engineering $time] $value
+        }
+        lappend lines "$source source $pin pwl([join $wave { }])"
+    }
+    lappend lines "ib source ibias [Engineering [dict get $design standing]]" \
+        "vout out 0 [dict get $design out_voltage]" \
+        ".control" "set num_threads=1" \
+        "tran 200n [Engineering [expr {$hold * [llength $points]}]]" \
+        "let output = i(vout)" "let supply_current = -i(vdd)" \
+        "let worst = 0" "let supply = 0"
+    set index 0
+    foreach point $points {
+        lassign $point u v d
+        set label u[expr {round($u * 1e9)}]_v[expr {round($v * 1e9)}]_d[expr {round($d * 1e9)}]
+        set at [Engineering [expr {($index + 1) * $hold - $edge}]]
+        lappend lines "meas tran output_$index find output at=$at" \
+            "meas tran supply_$index find supply_current at=$at" \
+            "let error = (output_$index - [Engineering [expr {($u - $v) * ($u - $v) / $d}]]) * 1e9" \
+            "let current = supply_$index * 1e6" \
+            "echo error_na_$label = \$&error" \
+            "if abs(error) > worst" "let worst = abs(error)" "end" \
+            "if current > supply" "let supply = current" "end"
+        incr index
     }
     lappend lines "let error_pct = worst / [Engineering $percent]" \
         "echo error_na = \$&worst" "echo error_pct = \$&error_pct" "echo idd_ua = \$&supply" \

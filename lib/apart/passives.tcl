@@ -45,7 +45,7 @@ proc ::apart::passives::parse {text path} {
     foreach line [split $text \n] {
         incr number
         if {[regexp {^(resistance_low|resistance_high|capacitance) = (\S+)$} [string trim $line] -> key value]} {
-            if {![string is double -strict $value] || $value <= 0} {
+            if {![string is double -strict $value] || $value != $value || $value <= 0} {
                 return -code error "$path:$number: $key reads \"$value\""
             }
             dict set result $key $value
