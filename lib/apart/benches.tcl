@@ -19,20 +19,7 @@ proc ::apart::benches::transfer {kit design command} {
     set edge 10e-9
     set lines [Header "transfer bench of the squarer/divider unit" $command]
     set percent [expr {[dict get $kit divisor_current max] * 1e9 / 100.0}]
-    set low [dict get $kit unit_current min]
-    set high [dict get $kit unit_current max]
-    set inputs [list $low [expr {($low + $high) / 2.0}] $high]
-    set low [dict get $kit divisor_current min]
-    set high [dict get $kit divisor_current max]
-    set divisors [list $low [expr {($low + $high) / 2.0}] $high]
-    set points {}
-    foreach u $inputs {
-        foreach v $inputs {
-            foreach d $divisors {
-                lappend points [list $u $v $d]
-            }
-        }
-    }
+    set points [::apart::sizing::grid $kit]
 
     # one piecewise-linear source per input
     foreach source {iu iv id} pin {u v d} index {0 1 2} {
