@@ -70,7 +70,7 @@ namespace eval ::apart::test::sizing {
         set passives [dict create nominal {ohms_per_um 7000.0 voltage_coefficient 1e-6 farads_per_um2 2e-15}]
         set worst [dict create swing 0.2 leakage 1e-15 n_ut 0.04 ut 0.026 off_current 1e-15 follower_bias 200e-9]
         set design [dict create resistance 2e6]
-        set poly [lindex [::apart::sizing::element_candidates {} {} $passives $design $worst] 0]
+        set poly [lindex [::apart::sizing::element_candidates $passives $design $worst] 0]
         # 0.2 V over 4 Mohm is 50 nA, a quarter of 200 nA; 1 fA times 1 Mohm is 1 nV of 40 mV
         list [format %.3f [dict get $poly loading]] [format %.2e [dict get $poly leakage]] \
             [format %.1f [dict get $poly length]] [dict get $poly feasible]

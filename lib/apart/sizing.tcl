@@ -197,7 +197,7 @@ proc ::apart::sizing::choose_element {candidates} {
     return $best
 }
 
-proc ::apart::sizing::element_candidates {kit devices passives design worst} {
+proc ::apart::sizing::element_candidates {passives design worst} {
     variable loading_share
     set resistance [dict get $design resistance]
     set poly_um [expr {$resistance / [dict get $passives nominal ohms_per_um]}]
@@ -329,13 +329,8 @@ proc ::apart::sizing::SizeAt {kit devices passives {overrides {}}} {
     foreach condition $conditions {
         set name [lindex $condition 0]
         set cond [Condition $condition]
-        set vdd [dict get $cond vdd]
         set ut [::apart::fit::thermal_voltage [dict get $cond temp]]
         set translinear [device $devices $name $kit translinear [dict get $design translinear]]
-        set follower [device $devices $name $kit follower [dict get $design follower]]
-        set mirror [device $devices $name $kit mirror [dict get $design mirror]]
-        set cascode [device $devices $name $kit cascode [dict get $design cascode]]
-        set nbias [device $devices $name $kit nbias [dict get $design nbias]]
         set largest 0.0
         foreach point $points {
             set op [operating_point $kit $devices $cond $design {*}$point]
@@ -403,7 +398,7 @@ proc ::apart::sizing::SizeAt {kit devices passives {overrides {}}} {
 
     set worst_element [dict create swing $swing leakage $leakage n_ut $n_ut_least \
         ut $ut_least off_current $off follower_bias [expr {$repeats * $standing}]]
-    set candidates [element_candidates $kit $devices $passives $design $worst_element]
+    set candidates [element_candidates $passives $design $worst_element]
     set element [choose_element $candidates]
     dict set design element $element
     dict set design resistor [dict create l [format %.2f [dict get $element length]]]
@@ -418,7 +413,6 @@ proc ::apart::sizing::SizeAt {kit devices passives {overrides {}}} {
         set limit [expr {$headroom_factor * $ut}]
         set translinear [device $devices $name $kit translinear [dict get $design translinear]]
         set follower [device $devices $name $kit follower [dict get $design follower]]
-        set mirror [device $devices $name $kit mirror [dict get $design mirror]]
         set cascode [device $devices $name $kit cascode [dict get $design cascode]]
         set nbias [device $devices $name $kit nbias [dict get $design nbias]]
         set cap [expr {[dict get $passives [dict get $cond passives] farads_per_um2] * $side * $side}]
