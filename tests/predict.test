@@ -94,6 +94,24 @@ namespace eval ::apart::test::predict {
         within [deviations 300e-9 300e-9 200e-9] 0.05
     } -result {}
 
+    # the headroom assertion through the whole sizing computation: fs at
+    # 85 C holds 4 U_T at the chosen 90 nA and fails at 80 nA
+    proc headroom_failures {standing} {
+        variable root
+        variable kit
+        variable devices
+        set passives [::apart::LoadTcl [file join $root build sky130 passives.tcl] passives]
+        set result [::apart::sizing::size $kit $devices $passives [dict create standing $standing]]
+        lmap item [dict get $result figures] {
+            if {[dict get $item pass] || [dict get $item figure] ne "source_drain_v"} continue
+            dict get $item condition
+        }
+    }
+
+    test predict-2.1 {V_SD of the forced devices holds at 90 nA and fails at 80 nA} -body {
+        list [headroom_failures 90e-9] [headroom_failures 80e-9]
+    } -result {{} {fs_hot_low fs_hot_high}}
+
     file delete -force $scratch
     cleanupTests
 }
