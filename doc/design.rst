@@ -208,6 +208,8 @@ The layout is drawn by layout/sky130/sqdiv.tcl into a 157 um by 242 um outline (
 
 The schematic run gave 1.86 %, 4.08 % and 2.45 % for the transfer error and 1791, 1710 and 1833 ns for settling at tt, ss and ff. The transfer error is largest where the output is largest (I_u and I_v 200 nA apart at I_D = 200 nA) and at the exact matches, where the drain-voltage residual shows. The step settles slowly because the buffer loops ring, as their phase margin of about 10 degrees predicts. The three binding rows stay in signoff/pending. The area goes mostly into the routing channels and 3.8 mm of resistor poly.
 
+A clean-clone run of .ci/run, with the test suite, the rebuild of every view and the sign-off run, took 193 s and 7.1 CPU-minutes on the 8-core development machine.
+
 The transfer bench holds each grid point for 15 us in one transient and reads the output at the end of the hold. Separate operating points of the extracted netlist converged at ss to a state with a node at 300 V at one grid point, and the transient reaches each point from the one before.
 
 Attempts
