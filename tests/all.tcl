@@ -53,5 +53,5 @@ if {[llength $unlisted]} {
     puts "failed: [join $unlisted {, }]"
 }
 set counted [expr {$failed - [llength $listed] + $broken}]
-puts "[expr {$passed}] passed, $counted failed"
+puts "$passed passed, $counted failed"
 exit [expr {$counted > 0}]

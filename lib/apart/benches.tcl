@@ -65,16 +65,13 @@ proc ::apart::benches::transfer {kit design command} {
 
 # the step of the settling row, with the final values from operating points
 proc ::apart::benches::step {kit design command} {
-    set low [dict get $kit unit_current min]
-    set high [dict get $kit unit_current max]
-    set middle [expr {($low + $high) / 2.0}]
-    set d [dict get $kit divisor_current min]
-    set slot 3e-6
+    lassign [::apart::sizing::StepPoints $kit] before after
+    lassign $before middle v d
     set lines [Header "step bench of the squarer/divider unit" $command]
     set a [Engineering $middle]
-    set b [Engineering $high]
+    set b [Engineering [lindex $after 0]]
     lappend lines "iu source u pwl(0 $a 1u $a 1.001u $b 4u $b 4.001u $a 7u $a)" \
-        "iv source v [Engineering $low]" "id source d [Engineering $d]" \
+        "iv source v [Engineering $v]" "id source d [Engineering $d]" \
         "ib source ibias [Engineering [dict get $design standing]]" \
         "vout out 0 [dict get $design out_voltage]" \
         ".control" "set num_threads=1" \
