@@ -180,18 +180,20 @@ The sizing stage asserts at the three corners and at the thirteen crossings of k
      - 14.4 dB (P)
      - 13.1 dB (P)
      - 13.4 dB (P)
-   * - node time on the step path
+   * - node time on the step path, devices
      - at most 150 ns
-     - 62.7 ns (a)
-     - 52.2 ns (a)
-     - 71.5 ns (a)
-   * - slew time on the step path
+     - 114 ns (x3)
+     - 108 ns (x3)
+     - 118 ns (x3)
+   * - slew time on the step path, devices
      - at most 300 ns
-     - 43.5 ns (a)
-     - 36.2 ns (a)
-     - 49.6 ns (a)
+     - 83.9 ns (x3)
+     - 79.5 ns (x3)
+     - 86.4 ns (x3)
 
-The report also prints, without asserting them, the loops' times at the step's low point, 1 / (2 pi f_c). They are 392, 423 and 340 ns for P and 2.01, 2.34 and 1.72 us for N at tt, ss and ff. The tests sizing-10.2 and sizing-10.5 hold them to the 150 ns node limit and are listed misses.
+A node time is C / g_m at the smallest current that the node's diode carries in the step of the settling row, and the slew time is C times the diode's voltage swing over the current step. The asserted figures take C as the gate capacitance of the devices on the node and their drain junctions. The characterisation gives each geometry a second, switched-off instance with the drain area and perimeter of the layout writer's fingers (the drain_diffusion entry of the kit, 0.29 um for SKY130), and sweeps its capbd in reverse bias from 0 V to the supply. The x3 node comes closest to the limit, at 140.7 ns at ss_hot, and 40 fF of its 67 fF at tt are the drains of the four M3 cascodes.
+
+The report also prints each node time with the kit's wire load added, without asserting it, since the wire load comes from the extraction of an earlier layout and not from the sizing. With it node a takes 150.4 ns and x3 takes 203 ns at tt, against 70.7 and 114 ns without. The report further prints, without asserting them, the loops' times at the step's low point, 1 / (2 pi f_c). They are 392, 423 and 340 ns for P and 2.01, 2.34 and 1.72 us for N at tt, ss and ff. The tests sizing-10.2, sizing-10.5, sizing-10.6 and sizing-10.7 hold the loops' times and the wired times of a and x3 to the 150 ns node limit and are listed misses.
 
 Predicted error
 ---------------
@@ -220,9 +222,9 @@ The table holds the prediction against operating points of cells/sky130/sqdiv.sp
      - 3.87 and 3.16 nA
      - 2.39 and 1.17 nA
 
-The full-scale error of R14 is at most 2.7 nA. The predicted figure is 4.25 nA at tt and reaches 4.37 nA at ff_cold, so it is printed against that limit and not asserted in this release. The test sizing-11.5 holds it to the limit and is a listed miss. At full scale with the out pin at 0.2 V, the output sink runs at 0.2 V of V_DS while its diode runs at 0.52 V, and its output conductance accounts for 1.7 nA of the 4.25 nA at tt. The rest comes from the different drain voltages of the translinear devices and the curvature of their law. Evaluated with the sink's drain held at xm, the same model gives at most 2.51 nA at full scale over the sixteen conditions, so a sink whose drain voltage does not follow the out pin is the change that R14 needs. The out pin's lower end leaves no room for a cascode on the sink that keeps both devices 4 U_T in saturation at ff, 85 C.
+The full-scale error of R14 is at most 2.7 nA. The predicted figure is 4.25 nA at tt and reaches 4.37 nA at ff_cold, so it is printed against that limit and not asserted in this release. The test sizing-11.5 holds it to the limit and is a listed miss. At full scale with the out pin at 0.2 V, the output sink runs at 0.2 V of V_DS while its diode runs at 0.52 V, and in the model its output conductance accounts for 1.7 nA of the 4.25 nA at tt. Evaluated with the sink's drain held at xm, the same model gives at most 2.51 nA at full scale over the sixteen conditions. The schematic does not bear this split out. A composite sink, which removes nearly all of the sink's drain dependence, lowered the simulated figure at tt by only 0.32 nA (Attempts), so the model overstates the sink's share. The composite also moves x3 and with it the drains of the M3 pair, and the split of the simulated error among the devices has not been measured.
 
-The predicted settling of the step bench takes the P loop at the step's final point as one pole of time constant 1 / (2 pi f_c), from the loop-gain run there. The output goes as the square of the input difference, so the 2 % band of the output is a 1 % band of the difference. The other node times on the path add in quadrature and their slew times add. The table compares the prediction with the step bench.
+The predicted settling of the step bench takes the P loop at the step's final point as one pole of time constant 1 / (2 pi f_c), from the loop-gain run there. The output goes as the square of the input difference, so the 2 % band of the output is a 1 % band of the difference. The other node times on the path, with their wire load, add in quadrature and their slew times add. The table compares the prediction with the step bench.
 
 .. list-table::
    :header-rows: 1
@@ -233,9 +235,9 @@ The predicted settling of the step bench takes the P loop at the step's final po
      - ff
      - Runs
    * - settling, predicted
-     - 1920 ns
-     - 2041 ns
-     - 1706 ns
+     - 2409 ns
+     - 2434 ns
+     - 2306 ns
      - sizing report
    * - settling, simulated
      - 1199 ns schematic, 951 ns extracted
@@ -248,7 +250,7 @@ The predicted settling of the step bench takes the P loop at the step's final po
      - 3.405 and 3.41 uA
      - sizing report, sign-off run
 
-The prediction is 60 % above the schematic's settling at tt, and the test predict-3.1, which allows 30 %, is a listed miss. The down step sets the predicted figure, 4.6 time constants of 392 ns with the other nodes added. The sign-off run settles the down step at tt in 951 ns, half of that, and the up step in 848 ns against a predicted 1061 ns. The supply figure of the sizing stage is an operating point of the sized netlist, not a model.
+The prediction is twice the schematic's settling at tt, and the test predict-3.1, which allows 30 %, is a listed miss. The down step sets the predicted figure, 4.6 time constants of 392 ns with the wired node times of a and x3 added. The sizing report of commit b4da295, whose node times had neither wire load nor drain junctions, gave 1920 ns. The sign-off run settles the down step at tt in 951 ns and the up step in 848 ns against a predicted 1622 ns. The supply figure of the sizing stage is an operating point of the sized netlist, not a model.
 
 Results
 -------
@@ -318,14 +320,38 @@ The third attempt shows why the row is out of reach with this topology at this s
 
 The transfer row was met at the third attempt after the hold of the transfer bench was lengthened from 10 to 50 us. At 10 us the same netlist read 3.1 % at tt and ss, because the step of the divisor from 600 to 200 nA with v above u had not recovered (below). Two changes for the out-pin dependence at ff were tried on the schematic by operating points at (300, 100, 200) nA with the out pin at 0.6 V, and neither was kept. A native cascode on the output sink moved the error from -5.91 to -5.71 nA, and cascodes of 48/2 in place of 24/1 moved it to -5.89 nA.
 
+The full-scale figure of R14 was tried four times on netlist variants written by hand from cells/sky130/sqdiv.spice, outside the tool, and run with ``signoff sim signoff/sqdiv_sky130.toml transfer --schematic --corner tt,ss,ff``. Each composite sink is a 0.42/6 nfet_01v8 bottom with an nfet_01v8 top on one gate, on both the diode and the out side, in place of the native-topped diode and the plain sink.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - full_scale_na (tt, ss, ff)
+     - Transfer error at ff
+   * - this release
+     - 3.33, 3.52, 1.38 nA
+     - 0.99 %
+   * - composite sink, 1/1 top
+     - 3.01, 3.46, 0.99 nA
+     - 0.95 %
+   * - composite sink, 0.42/1 top
+     - 3.75, 4.38, 1.49 nA
+     - 0.95 %
+   * - composite sink, 1/1 top, cascodes of M1, M2 and the M3 pair 24/2
+     - 1.17, 1.57, 3.68 nA
+     - 3.02 %
+   * - composite sink, 1/1 top, all eleven cascodes 24/2
+     - 2.65, 2.82, 0.97 nA
+     - 1.02 %
+
+No variant meets 2.7 nA at all three corners, and the two closest miss the transfer row at ff. The error moves by 1.2 to 2.2 nA as the out pin goes from 0.2 to 0.6 V in every variant, and its offset follows the balance between the drains of the forced devices, which sit at the loop mirrors, and those of the output devices. Lengthening only the output cascodes drives the ff error to -3.7 nA, and lengthening all of them leaves ss at +2.8 nA. The best figure is 2.82 nA, at ss in the last variant. None of the variants was kept, and the full-scale row stays unasserted.
+
 Known weaknesses
 ----------------
 
 The wire load in kits/sky130.tcl was extracted from the layout of the second attempt. The layout of the third attempt, with its larger Miller capacitors, extracts 2,764 fF of wiring against 2,481 fF, and its loops were checked with the older figures.
 
 After a step of the divisor from 600 to 200 nA with v above u, the output takes about 40 us to recover at ss after extraction and 10 to 20 us at tt. The test recovery-1.1 holds the schematic at ss to the transfer row's 6 nA within 10 us and is a listed miss, with 59.4 nA against 51.6 nA at rest.
-
-The node times of the sizing stage count gate capacitance only. The x3 node also carries the drains of the four M3 cascodes, 24 um wide, and 52 fF of wire, which its 43.6 ns at tt leaves out.
 
 Mismatch was not simulated in this release.
 

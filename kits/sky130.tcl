@@ -1,7 +1,9 @@
 # The models come from the combined library, which loads several times faster
 # than the one in libs.tech/ngspice. The wiring entry is the wire load of the
 # check decks, in farads to ground per net, from the extraction of the
-# unit's layout by the sign-off run.
+# unit's layout by the sign-off run. The drain diffusion is the length in um
+# of a finger's drain beyond its gate in the layout writer, which sets the
+# area and perimeter of the junction in the characterisation.
 set kit {
     name sky130
 
@@ -65,6 +67,8 @@ set kit {
         u 15e-15 v 29e-15 d 37e-15 ibias 64e-15 out 47e-15
         a 45e-15 z 83e-15 x3 52e-15 sm 103e-15 dr 119e-15 vcb 102e-15 vbl 22e-15
     }
+
+    drain_diffusion 0.29
 
     models {
         library {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}

@@ -61,8 +61,14 @@ namespace eval ::apart::test::characterise {
                 [llength [lsearch -all $text {wrdata tt_drain0p6.txt *}]] \
                 [llength [lsearch -all $text {wrdata tt_caps.txt *}]] \
                 [llength [lsearch -all $text xdevice*]] \
-                [llength [lsearch -all $text {vmeter* d_xdevice* drain_p 0}]]
-    } -result [list 1 ".lib [dict get $kit models library] tt" {.temp 27} {vsupply vdd 0 1.2} 1 2 1 1 1 49 14]
+                [llength [lsearch -all $text {vmeter* d_xdevice* drain_p 0}]] \
+                [llength [lsearch -all $text xjunction*]] \
+                [lsearch -inline $text {xjunction1 *}] \
+                [lsearch -inline $text {dc vjunction *}] \
+                [llength [lsearch -all $text {wrdata tt_junction.txt *}]]
+    } -result [list 1 ".lib [dict get $kit models library] tt" {.temp 27} {vsupply vdd 0 1.2} 1 2 1 1 1 49 14 \
+            28 {xjunction1 junction_p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 pd=10.18} \
+            {dc vjunction 0 1.2 0.05} 1]
 
     test characterise-2.2 {source and bulk sit at vdd for PMOS and above ground for the body sweeps} -body {
         set text [lines [::apart::characterise::deck $kit {sf_hot_high sf 1.3 85 nominal} $scratch]]
@@ -99,7 +105,51 @@ namespace eval ::apart::test::characterise {
                 [llength [dict get $device sweep 0.15]] [dict keys [dict get $follower body]] \
                 [expr {[::apart::fit::vgs_at $follower 300e-9 0.6 0.6] > [::apart::fit::vgs_at $follower 300e-9]}] \
                 [expr {[::apart::fit::vgs_at $follower 300e-9] < 0.0}] [lindex [dict get $device sweep 0.6] 0 0]
-    } -result {tt 7 {model w l type roles process vdd temp ut range i_s n n_ends n_spread n_weak i_spec gds_ratio leakage sweep caps} 1 1 1 1201 {0.3 0.6 0.9} 1 1 -0.6}
+    } -result {tt 7 {model w l type roles process vdd temp ut range i_s n n_ends n_spread n_weak i_spec gds_ratio leakage sweep caps junction} 1 1 1 1201 {0.3 0.6 0.9} 1 1 -0.6}
+
+    # A second simulation measures the drain's capacitance as the AC
+    # charging current of a drain held 0.6 V below its source and gate. It
+    # also charges the drain overlap, about 5 % of the total at 24 um.
+    test characterise-3.3 {the junction table at 0.6 V within 10 % of an AC measurement} -body {
+        set directory [file join $scratch build char]
+        set deck [file join $directory junction_ac.sp]
+        lassign [::apart::characterise::DrainGeometry $small 24] area perimeter
+        set channel [open $deck w]
+        puts $channel [join [list "* drain capacitance by AC current" \
+                ".lib [dict get $small models library] tt" .temp\ 27 \
+                "vsupply vdd 0 1.2" "vdrain vdd drain dc 0.6 ac 1" \
+                "xdevice drain vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=$area pd=$perimeter" \
+                .control "ac lin 1 1e6 1e6" \
+                "let drain = abs(imag(i(vdrain))) / (2 * pi * 1e6)" \
+                "print drain" .endc .end] \n]
+        close $channel
+        set here [pwd]
+        cd $directory
+        try {
+            set output [exec ngspice -b [file tail $deck] 2>@1]
+        } finally {
+            cd $here
+        }
+        if {![regexp {drain = ([-+0-9.e]+)} $output -> measured]} {
+            error "no drain line in the AC run"
+        }
+        set devices [apply {{path} {
+            source $path
+            return $devices
+        }} [file join $scratch build devices.tcl]]
+        set table [::apart::fit::junction_at [dict get $devices tt sky130_fd_pr__pfet_01v8_lvt/24x1] 0.6]
+        expr {abs($table / $measured - 1.0) < 0.1 ? "ok" : "table $table F, AC $measured F"}
+    } -result ok
+
+    test characterise-3.4 {a missing junction file stops the tool and names it} -body {
+        set directory [file join $scratch build char]
+        file rename -force [file join $directory tt_junction.txt] [file join $directory tt_junction.kept]
+        try {
+            ::apart::characterise::Collect {tt tt 1.2 27 nominal} $directory [::apart::characterise::plan $small]
+        } finally {
+            file rename -force [file join $directory tt_junction.kept] [file join $directory tt_junction.txt]
+        }
+    } -returnCodes error -match glob -result {*tt_junction.txt*}
 
     test characterise-3.2 {a truncated data file stops the tool and names the file and line} -body {
         set directory [file join $scratch build char]

@@ -172,6 +172,24 @@ namespace eval ::apart::test::fit {
         ::apart::fit::current_at_drain [drained_device] 0.5 0.0
     } -returnCodes error -result {drain voltage 0.0 V is not positive}
 
+    variable junction {model nfet junction {{0 20e-15} {0.05 19e-15} {0.1 17e-15}}}
+
+    test fit-6.1 {junction capacitance between two table points by hand} -body {
+        format %.4g [::apart::fit::junction_at $junction 0.075]
+    } -result 1.8e-14
+
+    test fit-6.2 {junction capacitance at the table's ends} -body {
+        lmap voltage {0 0.1} {format %.3g [::apart::fit::junction_at $junction $voltage]}
+    } -result {2e-14 1.7e-14}
+
+    test fit-6.3 {a reverse bias just past the table fails} -body {
+        ::apart::fit::junction_at $junction 0.1001
+    } -returnCodes error -result {reverse bias 0.1001 V lies outside the junction table of nfet}
+
+    test fit-6.4 {a device without a junction table fails} -body {
+        ::apart::fit::junction_at {model nfet} 0.05
+    } -returnCodes error -result {nfet has no junction table}
+
     cleanupTests
 }
 namespace delete ::apart::test::fit

@@ -96,6 +96,22 @@ namespace eval ::apart::test::kit {
         list [catch {variant {dict set kit wiring vp 10.001e-12}}] [catch {variant {dict set kit wiring vp 10e-12}}]
     } -result {1 0}
 
+    test kit-7.1 {a garbled drain diffusion is refused} -body {
+        variant {dict set kit drain_diffusion 0.29um}
+    } -returnCodes error -match glob -result {*key drain_diffusion: 0.29um is not a number}
+
+    test kit-7.2 {a drain diffusion of zero is refused} -body {
+        variant {dict set kit drain_diffusion 0}
+    } -returnCodes error -match glob -result {*key drain_diffusion: 0 um lies outside 0 to 10.0 um}
+
+    test kit-7.3 {a drain diffusion just past the limit is refused and one at it is read} -body {
+        list [catch {variant {dict set kit drain_diffusion 10.001}}] [catch {variant {dict set kit drain_diffusion 10}}]
+    } -result {1 0}
+
+    test kit-7.4 {a kit without a drain diffusion is refused} -body {
+        variant {dict unset kit drain_diffusion}
+    } -returnCodes error -match glob -result {*missing key drain_diffusion}
+
     cleanupTests
 }
 namespace delete ::apart::test::kit

@@ -397,6 +397,45 @@ namespace eval ::apart::test::sizing {
         StatedTime $root P
     } -result 1
 
+    # The report prints the node times with the kit's wire load added
+    # without asserting them, and these cases hold them to the node limit.
+    proc WiredTime {root node} {
+        set channel [open [file join $root build sky130 sizing_report.txt]]
+        set text [read $channel]
+        close $channel
+        if {![regexp -line "^tt +node $node +wired linear time (\\S+) ns, slew time \\S+ ns, wire \\S+ fF, printed and not asserted\$" $text -> time]} {
+            return -code error "no wired time of $node at tt in the sizing report"
+        }
+        expr {$time * 1e-9 <= $::apart::sizing::time_constant_limit}
+    }
+
+    test sizing-10.6 {node a with its wire load is within the node limit at tt} -body {
+        WiredTime $root {node a}
+    } -result 1
+
+    test sizing-10.7 {node x3 with its wire load is within the node limit at tt} -body {
+        WiredTime $root {cross x3}
+    } -result 1
+
+    test sizing-10.8 {a node time is its gates, its drains and its wire over g_m} -body {
+        set devices [::apart::LoadTcl [file join $root build sky130 devices.tcl] devices]
+        set bottom [dict get $design cross bottom]
+        set top [dict get $design cross top]
+        set cascode [dict get $design tcascode]
+        lassign [::apart::sizing::NodeTime $devices tt $kit x3 \
+            [list nmirror $bottom 2 1.0 follower $top 1 1.0] \
+            [list tcascode $cascode 4 0.7] 30e-9 30e-9 60e-9 [::apart::fit::thermal_voltage 27]] \
+            linear slew wired_linear wired_slew capacitance wire
+        set sink [::apart::sizing::device $devices tt $kit nmirror $bottom]
+        set native [::apart::sizing::device $devices tt $kit follower $top]
+        set drain [::apart::sizing::device $devices tt $kit tcascode $cascode]
+        set hand [expr {2 * [dict get [::apart::fit::caps_at $sink 30e-9] cgg] \
+            + [dict get [::apart::fit::caps_at $native 30e-9] cgg] + 4 * [::apart::fit::junction_at $drain 0.7]}]
+        list [expr {abs($capacitance / $hand - 1.0) < 1e-9}] [expr {$wire == [dict get $kit wiring x3]}] \
+            [expr {abs($wired_linear / $linear - ($hand + $wire) / $hand) < 1e-9}] \
+            [expr {abs($wired_slew / $slew - ($hand + $wire) / $hand) < 1e-9}]
+    } -result {1 1 1 1}
+
     test sizing-11.1 {the largest predicted error, in either order} -body {
         list [::apart::sizing::largest_error {{1 2 3 0.2} 1e-9 {3 2 1 0.6} -3e-9}] \
             [::apart::sizing::largest_error {{3 2 1 0.6} -3e-9 {1 2 3 0.2} 1e-9}]

@@ -75,8 +75,11 @@ proc ::apart::report {result} {
             $name $low $high [expr {[dict get $entry supply] * 1e6}] \
             {*}[concat {*}[lmap label {p n d s t u} {lassign [dict get $loops $label] f m g; list [expr {$f * 1e-6}] $m $g}]]]
         foreach {node values} [dict get $entry times] {
-            lassign $values linear slew
-            lappend lines [format "%-13s node %-8s linear time %.3g ns, slew time %.3g ns" $name $node [expr {$linear * 1e9}] [expr {$slew * 1e9}]]
+            lassign $values linear slew wired_linear wired_slew capacitance wire
+            lappend lines [format "%-13s node %-8s linear time %.4g ns, slew time %.4g ns, devices %.3g fF" \
+                $name $node [expr {$linear * 1e9}] [expr {$slew * 1e9}] [expr {$capacitance * 1e15}]]
+            lappend lines [format "%-13s node %-8s wired linear time %.4g ns, slew time %.4g ns, wire %.3g fF, printed and not asserted" \
+                $name $node [expr {$wired_linear * 1e9}] [expr {$wired_slew * 1e9}] [expr {$wire * 1e15}]]
         }
         dict for {node linear} [dict get $entry stated] {
             lappend lines [format "%-13s node %-8s linear time %.3g ns, printed and not asserted" $name $node [expr {$linear * 1e9}]]

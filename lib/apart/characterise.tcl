@@ -29,6 +29,11 @@ namespace eval ::apart::characterise {
     # current, or at ten times the leakage where that is larger.
     variable weak_floor 10e-12
 
+    # The drain junction is swept in reverse from 0 V to the supply in these
+    # steps, on a second instance of each geometry that carries the drain
+    # area and perimeter of the unit's layout.
+    variable junction_step 0.05
+
     # BSIM4 reports the intrinsic capacitances as charge derivatives
     # (cgs = dQg/dVs, negative) and the overlap capacitances apart, so both
     # are saved and combined.
@@ -110,6 +115,26 @@ proc ::apart::characterise::CapVector {record parameter} {
     return "@m.[dict get $record instance].m[dict get $record model]\[$parameter\]"
 }
 
+proc ::apart::characterise::JunctionFile {name} {
+    return ${name}_junction.txt
+}
+
+proc ::apart::characterise::JunctionVector {record} {
+    return "@m.xjunction[string range [dict get $record instance] 7 end].m[dict get $record model]\[capbd\]"
+}
+
+# the drain area and perimeter of one finger of width w, with the kit's
+# drain diffusion length beyond the gate
+proc ::apart::characterise::DrainGeometry {kit w} {
+    set length [dict get $kit drain_diffusion]
+    list [expr {$w * $length}] [expr {2.0 * ($w + $length)}]
+}
+
+proc ::apart::characterise::JunctionPoints {vdd} {
+    variable junction_step
+    expr {int(floor($vdd / $junction_step + 1e-9)) + 1}
+}
+
 proc ::apart::characterise::Current {record} {
     return "i([dict get $record meter])"
 }
@@ -126,6 +151,7 @@ proc ::apart::characterise::DrainSource {record} {
 # passives} and returns its path.
 proc ::apart::characterise::deck {kit condition directory {records {}}} {
     variable sweep
+    variable junction_step
     variable drains
     variable bodies
     variable cap_parameters
@@ -180,6 +206,26 @@ proc ::apart::characterise::deck {kit condition directory {records {}}} {
     }
     lappend lines ""
 
+    # junction twins, off, with the drain reverse biased by vjunction
+    lappend lines "vjunction junction 0 0"
+    lappend lines "ejunction_p vdd junction_p junction 0 1"
+    set junctions {}
+    foreach record $records {
+        if {[dict get $record body] != 0} {
+            continue
+        }
+        lassign [DrainGeometry $kit [dict get $record w]] area perimeter
+        set size "w=[dict get $record w] l=[dict get $record l] ad=[Number $area] pd=[Number $perimeter]"
+        set twin xjunction[string range [dict get $record instance] 7 end]
+        if {[dict get $record type] eq "p"} {
+            lappend lines "$twin junction_p vdd vdd vdd [dict get $record model] $size"
+        } else {
+            lappend lines "$twin junction 0 0 0 [dict get $record model] $size"
+        }
+        lappend junctions [JunctionVector $record]
+    }
+    lappend lines ""
+
     set currents [lmap record $records {Current $record}]
     set caps {}
     foreach record $records {
@@ -195,7 +241,7 @@ proc ::apart::characterise::deck {kit condition directory {records {}}} {
     lappend lines "set num_threads=1"
     lappend lines "set wr_singlescale"
     lappend lines "set wr_vecnames"
-    foreach vector [concat $currents $caps] {
+    foreach vector [concat $currents $caps $junctions] {
         lappend lines "save $vector"
     }
     foreach drain $drains {
@@ -206,6 +252,9 @@ proc ::apart::characterise::deck {kit condition directory {records {}}} {
         lappend lines "wrdata [DataFile $name $drain] [join $currents]"
     }
     lappend lines "wrdata [CapFile $name] [join $caps]"
+    set top [expr {([JunctionPoints $vdd] - 1) * $junction_step}]
+    lappend lines "dc vjunction 0 [Number $top] $junction_step"
+    lappend lines "wrdata [JunctionFile $name] [join $junctions]"
     lappend lines .endc
     lappend lines .end
 
@@ -367,7 +416,7 @@ proc ::apart::characterise::Number {value} {
 }
 
 # fits of one device at one condition from its sweeps and cap columns
-proc ::apart::characterise::Device {record condition sweeps bodies caps} {
+proc ::apart::characterise::Device {record condition sweeps bodies caps {junction {}}} {
     variable drains
     variable weak_floor
     variable cap_stride
@@ -415,6 +464,11 @@ proc ::apart::characterise::Device {record condition sweeps bodies caps} {
         dict set device body $bodies
     }
     dict set device caps $table
+    if {[llength $junction]} {
+        dict set device junction [lmap pair $junction {
+            list [Number [lindex $pair 0]] [Number [lindex $pair 1]]
+        }]
+    }
     return $device
 }
 
@@ -430,14 +484,18 @@ proc ::apart::characterise::Collect {condition directory records} {
         dict set data $drain [::apart::wrdata::read [file join $directory [DataFile $name $drain]] $currents $points]
     }
     set vectors {}
+    set twins {}
     foreach record $records {
         if {[dict get $record body] == 0} {
             foreach parameter $cap_parameters {
                 lappend vectors [CapVector $record $parameter]
             }
+            lappend twins [JunctionVector $record]
         }
     }
     set capdata [::apart::wrdata::read [file join $directory [CapFile $name]] $vectors $points]
+    set junctiondata [::apart::wrdata::read [file join $directory [JunctionFile $name]] $twins \
+            [JunctionPoints [lindex $condition 2]]]
 
     # sweeps per key and body
     set sweeps {}
@@ -460,7 +518,8 @@ proc ::apart::characterise::Collect {condition directory records} {
         foreach parameter $cap_parameters {
             dict set caps $parameter [dict get $capdata [CapVector $record $parameter]]
         }
-        if {[catch {Device $record $condition [dict get $sweeps $key 0] $bodies $caps} device]} {
+        set junction [Pairs [dict get $junctiondata scale] [dict get $junctiondata [JunctionVector $record]]]
+        if {[catch {Device $record $condition [dict get $sweeps $key 0] $bodies $caps $junction} device]} {
             return -code error "$name, $key: $device"
         }
         dict set devices $key $device
@@ -501,6 +560,7 @@ proc ::apart::characterise::run {kit builddir {ranges {}}} {
             file delete [file join $directory [DataFile $name $drain]]
         }
         file delete [file join $directory [CapFile $name]]
+        file delete [file join $directory [JunctionFile $name]]
         lappend decks [deck $kit $condition $directory $records]
     }
     set jobs [expr {min([exec nproc], [llength $decks])}]

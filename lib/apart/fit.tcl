@@ -359,4 +359,21 @@ proc ::apart::fit::caps_at {devdict current} {
     return $result
 }
 
+# drain junction capacitance at a reverse bias, interpolated over the
+# device's table of {V C}
+proc ::apart::fit::junction_at {devdict voltage} {
+    if {![dict exists $devdict junction]} {
+        return -code error "[dict get $devdict model] has no junction table"
+    }
+    set table [dict get $devdict junction]
+    for {set index 0} {$index < [llength $table] - 1} {incr index} {
+        lassign [lindex $table $index] v1 c1
+        lassign [lindex $table $index+1] v2 c2
+        if {$v1 <= $voltage && $voltage <= $v2} {
+            return [expr {$c1 + ($voltage - $v1) / ($v2 - $v1) * ($c2 - $c1)}]
+        }
+    }
+    return -code error "reverse bias $voltage V lies outside the junction table of [dict get $devdict model]"
+}
+
 package provide apart::fit 0.1

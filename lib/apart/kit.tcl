@@ -6,7 +6,7 @@ namespace eval ::apart::kit {
     variable names {sky130 sg13g2}
     variable keys {
         name supply unit_current divisor_current templates temperature
-        corners crossings devices candidates models wiring
+        corners crossings devices candidates models wiring drain_diffusion
     }
     variable roles {translinear tcascode nmirror ncascode pmirror pcascode follower capacitor resistor}
     variable transistor_roles {translinear tcascode nmirror ncascode pmirror pcascode follower}
@@ -17,6 +17,7 @@ namespace eval ::apart::kit {
     variable supply_limit 5.0
     variable current_limit 1e-3
     variable wiring_limit 10e-12
+    variable diffusion_limit 10.0
 
     # pfet_01v8 is binned up to this width, so wider devices are repeated
     # instances.
@@ -85,6 +86,7 @@ proc ::apart::kit::read {path} {
         CheckDevices [dict get $kit devices]
         CheckCandidates [dict get $kit candidates] [dict get $kit devices]
         CheckWiring [dict get $kit wiring]
+        CheckDiffusion [dict get $kit drain_diffusion]
     } trap {APART KIT} {message} {
         return -code error "kit $path: $message"
     }
@@ -286,6 +288,16 @@ proc ::apart::kit::CheckCandidates {candidates devices} {
                 Fail candidates "$role geometry {$geometry} has w above $width_limit um"
             }
         }
+    }
+}
+
+proc ::apart::kit::CheckDiffusion {length} {
+    variable diffusion_limit
+    if {![IsNumber $length]} {
+        Fail drain_diffusion "$length is not a number"
+    }
+    if {$length <= 0 || $length > $diffusion_limit} {
+        Fail drain_diffusion "$length um lies outside 0 to $diffusion_limit um"
     }
 }
 

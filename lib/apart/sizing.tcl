@@ -948,9 +948,12 @@ proc ::apart::sizing::Operating {kit devices design prediction geometry director
     list $result $points $saturated
 }
 
-# linear and slew time of a node whose capacitance is the gates of units
-# devices of each geometry listed, driven by current through a diode
-proc ::apart::sizing::NodeTime {devices name kit parts current low high ut} {
+# Linear and slew time of a node driven by current through a diode, first
+# with the capacitance of its devices, then with the kit's wire load of the
+# net added. The devices' part is the gates in parts {role geometry count
+# share} and the drain junctions in drains {role geometry count
+# reverse_bias}.
+proc ::apart::sizing::NodeTime {devices name kit net parts drains current low high ut} {
     set capacitance 0.0
     set slope {}
     foreach {role geometry count share} $parts {
@@ -961,9 +964,21 @@ proc ::apart::sizing::NodeTime {devices name kit parts current low high ut} {
             set slope [::apart::fit::local_n [::apart::fit::Sweep $dev 0.6 0] $ut $each]
         }
     }
+    foreach {role geometry count bias} $drains {
+        set dev [device $devices $name $kit $role $geometry]
+        set capacitance [expr {$capacitance + $count * [::apart::fit::junction_at $dev $bias]}]
+    }
+    set wire 0.0
+    if {[dict exists $kit wiring $net]} {
+        set wire [dict get $kit wiring $net]
+    }
     set gm [expr {$low / ($slope * $ut)}]
     set swing [expr {$slope * $ut * log($high / $low)}]
-    list [expr {$capacitance / $gm}] [expr {$capacitance * $swing / ($high - $low)}] $capacitance
+    set result {}
+    foreach total [list $capacitance [expr {$capacitance + $wire}]] {
+        lappend result [expr {$total / $gm}] [expr {$total * $swing / ($high - $low)}]
+    }
+    concat $result $capacitance $wire
 }
 
 proc ::apart::sizing::size {kit devices passives directory {overrides {}}} {
@@ -1081,6 +1096,7 @@ proc ::apart::sizing::size {kit devices passives directory {overrides {}}} {
         set cond [Condition $condition]
         set name [dict get $cond name]
         set ut [::apart::fit::thermal_voltage [dict get $cond temp]]
+        set vdd [dict get $cond vdd]
         set limit [expr {$headroom_factor * $ut}]
         set translinear [device $devices $name $kit translinear [dict get $design translinear]]
         set entry [dict get $prediction $name]
@@ -1140,25 +1156,40 @@ proc ::apart::sizing::size {kit devices passives directory {overrides {}}} {
         set high [lindex $after 0]
         set input [dict get $design units input]
         set times {}
-        lappend times "input u" [NodeTime $devices $name $kit [list \
-            nmirror [dict get $design signal bottom] [expr {$input + 1}] [expr {1.0 / $input}] \
-            ncascode [dict get $design signal top] [expr {$input + 1}] [expr {1.0 / $input}]] \
+        set signal [dict get $design signal]
+        set each [expr {$low / $input}]
+        set node_u [::apart::fit::vgs_at [device $devices $name $kit nmirror [dict get $signal bottom]] $each]
+        lappend times "input u" [NodeTime $devices $name $kit u [list \
+            nmirror [dict get $signal bottom] [expr {$input + 1}] [expr {1.0 / $input}] \
+            ncascode [dict get $signal top] [expr {$input + 1}] [expr {1.0 / $input}]] \
+            [list ncascode [dict get $signal top] $input $node_u] \
             $low $low $high $ut]
         set feed [expr {[dict get $design static_source]}]
         set a_high [expr {$feed - $low / $input}]
         set a_low [expr {$feed - $high / $input}]
-        lappend times "node a" [NodeTime $devices $name $kit [list \
-            nmirror [dict get $design signal bottom] 6 0.5 \
-            ncascode [dict get $design signal top] 6 0.5] \
+        set node_a [::apart::fit::vgs_at [device $devices $name $kit nmirror [dict get $signal bottom]] [expr {$a_low / 2.0}]]
+        lappend times "node a" [NodeTime $devices $name $kit a [list \
+            nmirror [dict get $signal bottom] 6 0.5 \
+            ncascode [dict get $signal top] 6 0.5] \
+            [list ncascode [dict get $signal top] 3 $node_a \
+                pcascode [dict get $design pstatic top] [dict get $design units static_source] [expr {$vdd - $node_a}]] \
             $a_low $a_low $a_high $ut]
         set f1 [forced $design {*}$before]
         set f2 [forced $design {*}$after]
         set cross1 [expr {2.0 * $scale * [dict get $f1 p] * [dict get $f1 n] / [dict get $f1 divisor]}]
         set cross2 [expr {2.0 * $scale * [dict get $f2 p] * [dict get $f2 n] / [dict get $f2 divisor]}]
-        lappend times "cross x3" [NodeTime $devices $name $kit [list \
+        set cross_low [expr {min($cross1, $cross2)}]
+        set node_x3 [::apart::fit::vgs_at [device $devices $name $kit nmirror [dict get $design cross bottom]] $cross_low]
+        lappend times "cross x3" [NodeTime $devices $name $kit x3 [list \
             nmirror [dict get $design cross bottom] 2 1.0 \
             follower [dict get $design cross top] 1 1.0] \
-            [expr {min($cross1, $cross2)}] [expr {min($cross1, $cross2)}] [expr {max($cross1, $cross2)}] $ut]
+            [list follower [dict get $design cross top] 1 $node_x3 \
+                tcascode [dict get $design tcascode] 4 [expr {$vdd - $node_x3}]] \
+            $cross_low $cross_low [expr {max($cross1, $cross2)}] $ut]
+        # The assertion takes the devices' capacitance, which the sizing
+        # sets. The wire load comes from the extraction of an earlier layout
+        # and adds more than the devices on a and x3, so the times with it
+        # are printed and not asserted, and they feed the predicted settling.
         foreach {node values} $times {
             lassign $values linear slew
             check figures $node $name linear_time_s $linear max $time_constant_limit
@@ -1184,7 +1215,7 @@ proc ::apart::sizing::size {kit devices passives directory {overrides {}}} {
         }
         dict set report $name settling [predicted_settling \
             [expr {$high - [lindex $before 1]}] [expr {$low - [lindex $before 1]}] {*}$loops \
-            [lmap {node values} $times {lindex $values 0}] [lmap {node values} $times {lindex $values 1}]]
+            [lmap {node values} $times {lindex $values 2}] [lmap {node values} $times {lindex $values 3}]]
     }
 
     dict create design $design geometry $geometry figures $figures prediction $prediction \
