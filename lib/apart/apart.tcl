@@ -2,7 +2,7 @@ namespace eval ::apart {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-foreach file {kit wrdata fit characterise passives simulate unit sizing netlist benches layout} {
+foreach file {kit wrdata fit characterise passives simulate unit sizing netlist benches layout gauss} {
     source [file join [file dirname [file normalize [info script]]] $file.tcl]
 }
 

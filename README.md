@@ -10,6 +10,7 @@ Apart-Sizer is a Tcl sizing tool for weak-inversion translinear blocks on SKY130
 | `make test` | runs `make` and then the test suite, tests/all.tcl, which ends with the line "N passed, N failed" |
 | `make sqdiv_sky130` | builds the unit's layout into build/layout with Magic |
 | `make signoff` | runs `signoff run signoff/sqdiv_sky130.toml` |
+| `bin/apart gauss SIGMA` | prints the coefficients a to e of the Gaussian generator's approximation at width SIGMA, from eq. 6 to 10 of "Low-voltage improved accuracy Gaussian function generator with fourth-order approximation" (Popa) |
 
 `make test` is the test command. Tests listed in tests/misses are known failures. They still run, they are printed by name, and they are not counted in the closing line.
 
