@@ -355,4 +355,4 @@ After a step of the divisor from 600 to 200 nA with v above u, the output takes 
 
 Mismatch was not simulated in this release.
 
-A clean-clone run of .ci/run, with the characterisation and sizing from an empty build, the test suite, the layout, the check of the committed views and the sign-off run, took 946 s and 79 CPU-minutes on the 8-core development machine. The sign-off run took 361 s of that. Timed on its own in the working tree, the same sign-off run took 7 minutes and 25.6 CPU-minutes.
+A clean-clone run of .ci/run at commit 8ac6d9f, with the characterisation and sizing from an empty build, the test suite, the layout, the check of the committed views and the sign-off run, took 973 s and 75 CPU-minutes on the 8-core development machine, which two other jobs shared at the time. The sign-off run took 374 s of that.

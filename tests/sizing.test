@@ -81,6 +81,18 @@ namespace eval ::apart::test::sizing {
             [dict get [::apart::sizing::worst [list $b $a]] device]
     } -result {MSP MSP}
 
+    test sizing-2.4 {margins of a maximum and a minimum figure, either side of the limit} -body {
+        lmap item [list \
+            {figure t value 120e-9 relation max limit 150e-9} {figure t value 165e-9 relation max limit 150e-9} \
+            {figure m value 66.0 relation min limit 60.0} {figure m value 57.0 relation min limit 60.0}] {
+            format %.3f [::apart::sizing::margin $item]
+        }
+    } -result {0.200 -0.100 0.100 -0.050}
+
+    test sizing-2.5 {a limit of zero has no relative margin} -body {
+        ::apart::sizing::margin {figure offset value 1.0 relation max limit 0}
+    } -returnCodes error -result {offset has a limit of zero, which leaves no relative margin}
+
     # the DC element choice
     test sizing-3.1 {the feasible element of least area, in either order} -body {
         set small [dict create name poly feasible 1 area 200.0]

@@ -108,10 +108,10 @@ proc ::apart::report {result} {
         }
     }
     foreach item [dict get $result figures] {
-        lappend lines [format "%-13s %-18s %-16s %11.4g %s %-9.4g %s" [dict get $item condition] \
+        lappend lines [format "%-13s %-18s %-16s %11.4g %s %-9.4g margin %+7.1f %%  %s" [dict get $item condition] \
             [dict get $item device] [dict get $item figure] [dict get $item value] \
             [expr {[dict get $item relation] eq "max" ? "<=" : ">="}] [dict get $item limit] \
-            [expr {[dict get $item pass] ? "pass" : "FAIL"}]]
+            [expr {100.0 * [::apart::sizing::margin $item]}] [expr {[dict get $item pass] ? "pass" : "FAIL"}]]
     }
     join $lines \n
 }

@@ -442,6 +442,18 @@ proc ::apart::sizing::check {figures device condition figure value relation limi
         value $value relation $relation limit $limit pass $pass]
 }
 
+# margin of a figure to its limit as a share of the limit, negative when
+# the figure fails
+proc ::apart::sizing::margin {item} {
+    set value [dict get $item value]
+    set limit [dict get $item limit]
+    if {$limit == 0} {
+        return -code error "[dict get $item figure] has a limit of zero, which leaves no relative margin"
+    }
+    set room [expr {[dict get $item relation] eq "max" ? $limit - $value : $value - $limit}]
+    expr {$room / abs($limit)}
+}
+
 # worst of a list of figures: the one with the least margin to its limit
 proc ::apart::sizing::worst {figures} {
     set result {}
