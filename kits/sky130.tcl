@@ -73,5 +73,13 @@ set kit {
     models {
         library {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
         sections {tt tt ss ss ff ff sf sf fs fs}
+        passives {
+            nominal {{$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice} tt}
+            high {{$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice} hh}
+            low {{$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice} ll}
+        }
+        osdi {}
+        family bsim4
+        scale 1
     }
 }

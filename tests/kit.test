@@ -11,12 +11,17 @@ namespace eval ::apart::test::kit {
         source $path
         return $kit
     }} $path]
+    variable sg13g2_path [file join $root kits sg13g2.tcl]
+    variable sg13g2 [apply {{path} {
+        source $path
+        return $kit
+    }} $sg13g2_path]
 
     # Writes a kit file whose dictionary is the real kit after an edit to
     # it, reads it, and returns what the reader raised or returned.
-    proc variant {edit} {
-        variable reference
-        set kit [apply [list {kit} "$edit\nreturn \$kit"] $reference]
+    proc variant {edit {name reference}} {
+        variable $name
+        set kit [apply [list {kit} "$edit\nreturn \$kit"] [set $name]]
         set channel [file tempfile file apart_kit.tcl]
         puts $channel [list set kit $kit]
         close $channel
@@ -111,6 +116,124 @@ namespace eval ::apart::test::kit {
     test kit-7.4 {a kit without a drain diffusion is refused} -body {
         variant {dict unset kit drain_diffusion}
     } -returnCodes error -match glob -result {*missing key drain_diffusion}
+
+    test kit-8.1 {the SG13G2 kit reads with its libraries and start-up files expanded} -body {
+        set kit [::apart::kit::read $sg13g2_path]
+        set models [dict get $kit models]
+        list [dict get $kit name] [llength [::apart::kit::conditions $kit]] \
+                [file tail [dict get $models library]] [dict get $models sections ss] \
+                [lmap {library section} [dict get $models passives high] {list [file tail $library] $section}] \
+                [lmap file [dict get $models osdi] {file tail $file}] \
+                [string match {*$*} [concat [dict get $models passives] [dict get $models osdi]]] \
+                [llength [lmap file [concat [dict get $models osdi] {*}[dict values [dict get $models passives]]] {
+                    expr {[string match /* $file] && ![file readable $file] ? $file : [continue]}
+                }]] \
+                [dict get $models family] [::apart::kit::length $kit 0.42] [::apart::kit::area $kit 1.392]
+    } -result {sg13g2 16 cornerMOSlv.lib mos_ss {{cornerRES.lib res_wcs} {cornerCAP.lib cap_wcs}} {psp103.osdi psp103_nqs.osdi r3_cmc.osdi} 0 0 psp103 4.2e-07 1.392e-12}
+
+    # The locked limits name the passive corners of SG13G2 as res and cap
+    # wcs and bcs, which the kit calls high and low.
+    test kit-8.2 {the SG13G2 corners are the locked ones} -body {
+        set channel [open [file join $root signoff sqdiv_sg13g2.limits.toml]]
+        set text [read $channel]
+        close $channel
+        set locked {}
+        set current {}
+        foreach line [split $text \n] {
+            set line [string trim $line]
+            if {[string match {\[\[*} $line]} {
+                if {[dict size $current]} {
+                    lappend locked $current
+                }
+                set current [expr {$line eq {[[corner]]} ? [dict create corner 1] : {}}]
+            } elseif {[dict size $current] && [regexp {^(\w+) = "?([^"]*)"?$} $line -> key value]} {
+                dict set current $key $value
+            }
+        }
+        set locked [lmap corner $locked {dict remove $corner corner}]
+        set kit [::apart::kit::read $sg13g2_path]
+        set mapping {nominal {} high {res wcs cap wcs} low {res bcs cap bcs}}
+        set mine [lmap {name corner} [dict get $kit corners] {
+            dict merge [dict create name $name process [dict get $corner process] \
+                    vdd [dict get $corner vdd] temp [dict get $corner temp]] \
+                    [dict get $mapping [dict get $corner passives]]
+        }]
+        list [llength $locked] [expr {$locked eq $mine ? "equal" : "locked $locked, kit $mine"}]
+    } -result {3 equal}
+
+    test kit-8.3 {the SKY130 kit loads no start-up file and keeps um} -body {
+        set kit [::apart::kit::read $path]
+        list [dict get $kit models osdi] [dict get $kit models family] [::apart::kit::length $kit 0.42] \
+                [::apart::kit::vector $kit x1.xmp sky130_fd_pr__pfet_01v8 vds]
+    } -result {{} bsim4 0.42 {@m.x1.xmp.msky130_fd_pr__pfet_01v8[vds]}}
+
+    test kit-8.4 {a PSP device vector carries the n prefix} -body {
+        ::apart::kit::vector [::apart::kit::read $sg13g2_path] x1.xmp sg13_lv_pmos vds
+    } -result {@n.x1.xmp.nsg13_lv_pmos[vds]}
+
+    test kit-9.1 {a kit without passives is refused} -body {
+        variant {dict unset kit models passives}
+    } -returnCodes error -match glob -result {*key models: missing field passives}
+
+    test kit-9.2 {a passive corner with a library and no section is refused} -body {
+        variant {dict set kit models passives high {{$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib} res_wcs {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib}}} sg13g2
+    } -returnCodes error -match glob -result {*key models: passives high: not a list of library and section pairs}
+
+    test kit-9.3 {a missing passive corner is refused} -body {
+        variant {dict unset kit models passives low} sg13g2
+    } -returnCodes error -match glob -result {*key models: passives: missing passive corner low}
+
+    test kit-9.4 {an unknown passive corner is refused} -body {
+        variant {dict set kit models passives typical {lib res_typ}} sg13g2
+    } -returnCodes error -match glob -result {*key models: passives: unknown passive corner typical}
+
+    test kit-9.5 {a passive library with two sections in one place is refused} -body {
+        variant {dict set kit models passives low {lib {res_bcs cap_bcs}}} sg13g2
+    } -returnCodes error -match glob -result {*key models: passives low: library {lib} with section {res_bcs cap_bcs} is not a library and one section}
+
+    test kit-9.6 {a passive library that names an unset variable is refused} -body {
+        variant {dict set kit models passives nominal {{$APART_UNSET_ROOT/cornerRES.lib} res_typ}} sg13g2
+    } -returnCodes error -match glob -result {*key models: passives names $APART_UNSET_ROOT*}
+
+    test kit-9.7 {a kit without osdi is refused} -body {
+        variant {dict unset kit models osdi} sg13g2
+    } -returnCodes error -match glob -result {*key models: missing field osdi}
+
+    test kit-9.8 {an osdi entry that is not an .osdi file is refused} -body {
+        variant {dict set kit models osdi {/opt/psp103.va}} sg13g2
+    } -returnCodes error -match glob -result {*key models: osdi: /opt/psp103.va is not an .osdi file}
+
+    test kit-9.9 {an osdi file that names an unset variable is refused} -body {
+        variant {dict set kit models osdi {{$APART_UNSET_ROOT/psp103.osdi}}} sg13g2
+    } -returnCodes error -match glob -result {*key models: osdi names $APART_UNSET_ROOT*}
+
+    test kit-9.10 {a kit without a model family is refused} -body {
+        variant {dict unset kit models family} sg13g2
+    } -returnCodes error -match glob -result {*key models: missing field family}
+
+    test kit-9.11 {an unknown model family is refused} -body {
+        variant {dict set kit models family psp102} sg13g2
+    } -returnCodes error -match glob -result {*key models: family psp102 is not one of bsim4, psp103}
+
+    test kit-9.12 {a kit without a scale is refused} -body {
+        variant {dict unset kit models scale}
+    } -returnCodes error -match glob -result {*key models: missing field scale}
+
+    test kit-9.13 {a garbled scale is refused} -body {
+        variant {dict set kit models scale 1u} sg13g2
+    } -returnCodes error -match glob -result {*key models: scale 1u is not a number above 0 and at most 1}
+
+    test kit-9.14 {a scale of zero is refused} -body {
+        variant {dict set kit models scale 0} sg13g2
+    } -returnCodes error -match glob -result {*key models: scale 0 is not a number above 0*}
+
+    test kit-9.15 {a scale just past one is refused and one at it is read} -body {
+        list [catch {variant {dict set kit models scale 1.001}}] [catch {variant {dict set kit models scale 1}}]
+    } -result {1 0}
+
+    test kit-9.16 {an unknown model field is refused} -body {
+        variant {dict set kit models startup {}} sg13g2
+    } -returnCodes error -match glob -result {*key models: unknown field startup}
 
     cleanupTests
 }

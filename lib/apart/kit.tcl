@@ -12,6 +12,24 @@ namespace eval ::apart::kit {
     variable transistor_roles {translinear tcascode nmirror ncascode pmirror pcascode follower}
     variable passives {nominal high low}
 
+    # Model families the characterisation knows: the letter ngspice puts
+    # before a device inside its subcircuit, the gate capacitances as the
+    # family reports them, whether its intrinsic ones are charge derivatives
+    # of negative sign (BSIM4) or already positive (PSP), and its drain
+    # junction capacitance. The IHP subcircuits read ad and pd only when as
+    # is given.
+    variable families {
+        bsim4 {
+            prefix m intrinsic {cgs cgd cgb} overlap {cgso cgdo cgbo} sign -1
+            junction capbd source_area 0
+        }
+        psp103 {
+            prefix n intrinsic {cgs cgd cgb} overlap {cgsol cgdol lp_cgbov} sign 1
+            junction cjd source_area 1
+        }
+    }
+    variable model_fields {library sections passives osdi family scale}
+
     # limits of a plausible kit, not of a particular process
     variable temperature_limits {-55 150}
     variable supply_limit 5.0
@@ -92,7 +110,48 @@ proc ::apart::kit::read {path} {
     }
 
     dict set kit models library [ExpandEnvironment [dict get $kit models library] $path]
+    set expanded {}
+    dict for {passive pairs} [dict get $kit models passives] {
+        set flat {}
+        foreach {library section} $pairs {
+            lappend flat [ExpandEnvironment $library $path passives] $section
+        }
+        dict set expanded $passive $flat
+    }
+    dict set kit models passives $expanded
+    dict set kit models osdi [lmap file [dict get $kit models osdi] {ExpandEnvironment $file $path osdi}]
     return $kit
+}
+
+# the family entry of the kit's models
+proc ::apart::kit::family {kit} {
+    variable families
+    dict get $families [dict get $kit models family]
+}
+
+# the ngspice vector of one parameter of a transistor, where path is its
+# subcircuit instance, x1.xmp for example
+proc ::apart::kit::vector {kit path model parameter} {
+    set prefix [dict get [family $kit] prefix]
+    return "@$prefix.$path.$prefix$model\[$parameter\]"
+}
+
+# a length in um as the model reads it
+proc ::apart::kit::length {kit value} {
+    set scale [dict get $kit models scale]
+    if {$scale == 1} {
+        return $value
+    }
+    format %.7g [expr {$value * $scale}]
+}
+
+# an area in um2 as the model reads it
+proc ::apart::kit::area {kit value} {
+    set scale [dict get $kit models scale]
+    if {$scale == 1} {
+        return $value
+    }
+    format %.7g [expr {$value * $scale * $scale}]
 }
 
 proc ::apart::kit::conditions {kit} {
@@ -165,15 +224,18 @@ proc ::apart::kit::CheckTemplates {value} {
 }
 
 proc ::apart::kit::CheckModels {models} {
+    variable model_fields
+    variable passives
+    variable families
     if {![IsDictionary $models]} {
-        Fail models "not a dictionary of library and sections"
+        Fail models "not a dictionary of [join $model_fields {, }]"
     }
     foreach field [dict keys $models] {
-        if {$field ni {library sections}} {
+        if {$field ni $model_fields} {
             Fail models "unknown field $field"
         }
     }
-    foreach field {library sections} {
+    foreach field $model_fields {
         if {![dict exists $models $field]} {
             Fail models "missing field $field"
         }
@@ -184,6 +246,53 @@ proc ::apart::kit::CheckModels {models} {
     set sections [dict get $models sections]
     if {![IsDictionary $sections] || [dict size $sections] == 0} {
         Fail models "sections is not a dictionary of process to library section"
+    }
+
+    # passive corners, each a list of library and section pairs
+    set table [dict get $models passives]
+    if {![IsDictionary $table]} {
+        Fail models "passives is not a dictionary of passive corner to libraries and sections"
+    }
+    foreach passive [dict keys $table] {
+        if {$passive ni $passives} {
+            Fail models "passives: unknown passive corner $passive"
+        }
+    }
+    foreach passive $passives {
+        if {![dict exists $table $passive]} {
+            Fail models "passives: missing passive corner $passive"
+        }
+        set pairs [dict get $table $passive]
+        if {[catch {llength $pairs} count] || $count == 0 || $count % 2} {
+            Fail models "passives $passive: not a list of library and section pairs"
+        }
+        foreach {library section} $pairs {
+            if {[string trim $library] eq "" || [llength $section] != 1} {
+                Fail models "passives $passive: library {$library} with section {$section} is not a library and one section"
+            }
+        }
+    }
+
+    # OSDI files for the start-up file, none for built-in models
+    set osdi [dict get $models osdi]
+    if {[catch {llength $osdi}]} {
+        Fail models "osdi is not a list of files"
+    }
+    foreach file $osdi {
+        if {[file extension $file] ne ".osdi"} {
+            Fail models "osdi: $file is not an .osdi file"
+        }
+    }
+
+    set family [dict get $models family]
+    if {$family ni [dict keys $families]} {
+        Fail models "family $family is not one of [join [dict keys $families] {, }]"
+    }
+
+    # um of the kit to the length unit of the model cards
+    set scale [dict get $models scale]
+    if {![IsNumber $scale] || $scale <= 0 || $scale > 1} {
+        Fail models "scale $scale is not a number above 0 and at most 1"
     }
     return [dict keys $sections]
 }
@@ -316,11 +425,11 @@ proc ::apart::kit::CheckWiring {wiring} {
     }
 }
 
-proc ::apart::kit::ExpandEnvironment {text path} {
+proc ::apart::kit::ExpandEnvironment {text path {field library}} {
     while {[regexp {\$(\{([A-Za-z_][A-Za-z0-9_]*)\}|([A-Za-z_][A-Za-z0-9_]*))} $text match - braced plain]} {
         set name [expr {$braced ne "" ? $braced : $plain}]
         if {![info exists ::env($name)]} {
-            return -code error "kit $path: key models: library names \$$name, which is not set in the environment"
+            return -code error "kit $path: key models: $field names \$$name, which is not set in the environment"
         }
         set text [string map [list $match $::env($name)] $text]
     }
