@@ -161,6 +161,124 @@ namespace eval ::apart::test::characterise {
         ::apart::characterise::Collect {tt tt 1.2 27 nominal} $directory [::apart::characterise::plan $small]
     } -returnCodes error -match glob -result {*/tt_drain0p6.txt:401: the last line has no line end*}
 
+    # The SG13G2 kit at tt with the translinear device at two widths of one
+    # length, so that one model load serves every test below.
+    variable sg13g2 [::apart::kit::read [file join $root kits sg13g2.tcl]]
+    dict set sg13g2 corners [dict create tt [dict get $sg13g2 corners tt]]
+    dict set sg13g2 crossings {}
+    dict set sg13g2 candidates {
+        translinear {{10 1} {50 1}}
+        tcascode {{24 1}}
+        nmirror {{1 2}}
+        ncascode {{4 0.5}}
+        pmirror {{0.42 12}}
+        pcascode {{1 0.5}}
+        follower {{1 0.8}}
+    }
+    variable sg13g2_build [file join $scratch sg13g2]
+
+    proc sg13g2_devices {} {
+        variable sg13g2_build
+        apply {{path} {
+            source $path
+            return $devices
+        }} [file join $sg13g2_build devices.tcl]
+    }
+
+    # runs a deck in the characterisation folder and returns the number
+    # that its print line gives
+    proc sg13g2_measure {name lines} {
+        variable sg13g2_build
+        set directory [file join $sg13g2_build char]
+        set deck [file join $directory $name.sp]
+        set channel [open $deck w]
+        puts $channel [join $lines \n]
+        close $channel
+        set log [::apart::characterise::ngspice $deck]
+        set channel [open $log]
+        set output [read $channel]
+        close $channel
+        if {![regexp {measured = ([-+0-9.e]+)} $output -> measured]} {
+            error "no measured line in $log"
+        }
+        return $measured
+    }
+
+    test characterise-4.1 {a small SG13G2 kit runs through ngspice with its OSDI start-up file} -body {
+        ::apart::characterise::run $sg13g2 $sg13g2_build
+        set devices [sg13g2_devices]
+        set device [dict get $devices tt sg13_lv_pmos/10x1]
+        set follower [dict get $devices tt sg13_lv_nmos/1x0.8]
+        set v100 [::apart::fit::vgs_at $device 100e-9]
+        set v600 [::apart::fit::vgs_at $device 600e-9]
+        set caps [::apart::fit::caps_at $device 600e-9]
+        set channel [open [file join $sg13g2_build char .spiceinit]]
+        set startup [split [string trim [read $channel]] \n]
+        close $channel
+        set osdi [lsearch -all -inline $startup {osdi *}]
+        list [dict keys $devices] [llength [dict keys [dict get $devices tt]]] [dict keys $device] \
+                [expr {[dict get $device n] > 1.1 && [dict get $device n] < 1.6}] \
+                [expr {0.2 < $v100 && $v100 < $v600 && $v600 < 0.45}] \
+                [expr {[dict get $caps cgs] > 0 && [dict get $caps cgd] > 0 && [dict get $caps cgb] > 0}] \
+                [dict keys [dict get $follower body]] \
+                [expr {[::apart::fit::vgs_at $follower 300e-9 0.6 0.6] > [::apart::fit::vgs_at $follower 300e-9]}] \
+                [lmap line $osdi {file tail [lindex $line 1]}] \
+                [llength [lmap line $osdi {expr {[file readable [lindex $line 1]] ? [continue] : $line}}]]
+    } -result {tt 8 {model w l type roles process vdd temp ut range i_s n n_ends n_spread n_weak i_spec gds_ratio leakage sweep caps junction} 1 1 1 {0.3 0.6 0.9} 1 {psp103.osdi psp103_nqs.osdi r3_cmc.osdi} 0}
+
+    test characterise-4.2 {the SG13G2 deck fails in a folder without the start-up file} -body {
+        set directory [file join $scratch bare]
+        file mkdir $directory
+        file copy -force [file join $sg13g2_build char tt.sp] $directory
+        ::apart::characterise::ngspice [file join $directory tt.sp]
+    } -returnCodes error -match glob -result {ngspice */bare/tt.sp failed*}
+
+    # The gate and drain are driven together, so that the gate-drain
+    # overlap carries no current; on sg13_lv_pmos it is larger than the
+    # junction.
+    test characterise-4.3 {the SG13G2 junction table at 0.6 V within 10 % of an AC measurement} -body {
+        lassign [::apart::characterise::DrainGeometry $sg13g2 10] area perimeter
+        set area [::apart::kit::area $sg13g2 $area]
+        set perimeter [::apart::kit::length $sg13g2 $perimeter]
+        set measured [sg13g2_measure junction_ac [list "* drain junction by AC current" \
+                ".lib [dict get $sg13g2 models library] mos_tt" .temp\ 27 \
+                "vsupply vdd 0 1.2" "vdrain vdd drain dc 0.6 ac 1" "vgate vdd gate dc 0 ac 1" \
+                "xdevice drain gate vdd vdd sg13_lv_pmos w=10u l=1u ad=$area pd=$perimeter as=$area ps=$perimeter" \
+                .control "ac lin 1 1e6 1e6" \
+                "let measured = abs(imag(i(vdrain))) / (2 * pi * 1e6)" \
+                "print measured" .endc .end]]
+        set table [::apart::fit::junction_at [dict get [sg13g2_devices] tt sg13_lv_pmos/10x1] 0.6]
+        expr {abs($table / $measured - 1.0) < 0.1 ? "ok" : "table $table F, AC $measured F"}
+    } -result ok
+
+    # PSP reports its intrinsic gate capacitances positive and its overlaps
+    # apart, so a wrong sign or a missing overlap shows here.
+    test characterise-4.4 {the SG13G2 gate capacitance at 300 nA within 5 % of an AC measurement} -body {
+        set device [dict get [sg13g2_devices] tt sg13_lv_pmos/10x1]
+        set drive [::apart::fit::vgs_at $device 300e-9]
+        set measured [sg13g2_measure gate_ac [list "* gate capacitance by AC current" \
+                ".lib [dict get $sg13g2 models library] mos_tt" .temp\ 27 \
+                "vsupply vdd 0 1.2" "vdrain vdd drain 0.6" "vgate vdd gate dc [format %.6f $drive] ac 1" \
+                "xdevice drain gate vdd vdd sg13_lv_pmos w=10u l=1u" \
+                .control "ac lin 1 1e6 1e6" \
+                "let measured = abs(imag(i(vgate))) / (2 * pi * 1e6)" \
+                "print measured" .endc .end]]
+        set table [dict get [::apart::fit::caps_at $device 300e-9] cgg]
+        expr {abs($table / $measured - 1.0) < 0.05 ? "ok" : "table $table F, AC $measured F"}
+    } -result ok
+
+    # The architecture names this PSP behaviour as the reason that no fit is
+    # scaled from another geometry.
+    test characterise-4.5 {sg13_lv_pmos needs more V_SG at W = 50 um than at W = 10 um, L = 1 um} -body {
+        set devices [sg13g2_devices]
+        set narrow [dict get $devices tt sg13_lv_pmos/10x1]
+        set wide [dict get $devices tt sg13_lv_pmos/50x1]
+        lmap current {100e-9 600e-9} {
+            set difference [expr {[::apart::fit::vgs_at $wide $current] - [::apart::fit::vgs_at $narrow $current]}]
+            expr {$difference > 0.0 ? "more" : [format "%.4f V less at %g A" [expr {-$difference}] $current]}
+        }
+    } -result {more more}
+
     file delete -force $scratch
     cleanupTests
 }

@@ -34,11 +34,6 @@ namespace eval ::apart::characterise {
     # area and perimeter of the unit's layout.
     variable junction_step 0.05
 
-    # BSIM4 reports the intrinsic capacitances as charge derivatives
-    # (cgs = dQg/dVs, negative) and the overlap capacitances apart, so both
-    # are saved and combined.
-    variable cap_parameters {cgs cgd cgb cgso cgdo cgbo}
-
     # The default gmin of 1 pS across every junction would set the leakage at
     # V_SG = 0 near 0.6 pA at any width.
     variable gmin 1e-15
@@ -84,6 +79,7 @@ proc ::apart::characterise::plan {kit {ranges {}}} {
                 incr number
                 set record [dict create key $key model $model w $w l $l \
                         type [dict get $types $role] roles [list $role] \
+                        family [dict get $kit models family] \
                         range [dict get $ranges $role] body $body \
                         instance xdevice$number meter vmeter$number]
                 lappend records $record
@@ -111,8 +107,16 @@ proc ::apart::characterise::CapFile {name} {
     return ${name}_caps.txt
 }
 
+# The intrinsic and overlap capacitances are reported apart, and both are
+# saved and combined as the record's model family gives them.
+proc ::apart::characterise::CapParameters {record} {
+    set family [dict get $::apart::kit::families [dict get $record family]]
+    concat [dict get $family intrinsic] [dict get $family overlap]
+}
+
 proc ::apart::characterise::CapVector {record parameter} {
-    return "@m.[dict get $record instance].m[dict get $record model]\[$parameter\]"
+    set prefix [dict get $::apart::kit::families [dict get $record family] prefix]
+    return "@$prefix.[dict get $record instance].$prefix[dict get $record model]\[$parameter\]"
 }
 
 proc ::apart::characterise::JunctionFile {name} {
@@ -120,7 +124,9 @@ proc ::apart::characterise::JunctionFile {name} {
 }
 
 proc ::apart::characterise::JunctionVector {record} {
-    return "@m.xjunction[string range [dict get $record instance] 7 end].m[dict get $record model]\[capbd\]"
+    set family [dict get $::apart::kit::families [dict get $record family]]
+    set prefix [dict get $family prefix]
+    return "@$prefix.xjunction[string range [dict get $record instance] 7 end].$prefix[dict get $record model]\[[dict get $family junction]\]"
 }
 
 # the drain area and perimeter of one finger of width w, with the kit's
@@ -154,7 +160,6 @@ proc ::apart::characterise::deck {kit condition directory {records {}}} {
     variable junction_step
     variable drains
     variable bodies
-    variable cap_parameters
     lassign $condition name process vdd temp passives
     if {$records eq ""} {
         set records [plan $kit]
@@ -191,7 +196,7 @@ proc ::apart::characterise::deck {kit condition directory {records {}}} {
         set meter [dict get $record meter]
         set node d_$instance
         set body [dict get $record body]
-        set size "w=[dict get $record w] l=[dict get $record l]"
+        set size "w=[::apart::kit::length $kit [dict get $record w]] l=[::apart::kit::length $kit [dict get $record l]]"
         if {[dict get $record type] eq "p"} {
             lappend lines "$instance $node gate_p vdd vdd [dict get $record model] $size"
             lappend lines "$meter $node drain_p 0"
@@ -215,7 +220,12 @@ proc ::apart::characterise::deck {kit condition directory {records {}}} {
             continue
         }
         lassign [DrainGeometry $kit [dict get $record w]] area perimeter
-        set size "w=[dict get $record w] l=[dict get $record l] ad=[Number $area] pd=[Number $perimeter]"
+        set area [::apart::kit::area $kit [Number $area]]
+        set perimeter [::apart::kit::length $kit [Number $perimeter]]
+        set size "w=[::apart::kit::length $kit [dict get $record w]] l=[::apart::kit::length $kit [dict get $record l]] ad=$area pd=$perimeter"
+        if {[dict get [::apart::kit::family $kit] source_area]} {
+            append size " as=$area ps=$perimeter"
+        }
         set twin xjunction[string range [dict get $record instance] 7 end]
         if {[dict get $record type] eq "p"} {
             lappend lines "$twin junction_p vdd vdd vdd [dict get $record model] $size"
@@ -230,7 +240,7 @@ proc ::apart::characterise::deck {kit condition directory {records {}}} {
     set caps {}
     foreach record $records {
         if {[dict get $record body] == 0} {
-            foreach parameter $cap_parameters {
+            foreach parameter [CapParameters $record] {
                 lappend caps [CapVector $record $parameter]
             }
         }
@@ -266,11 +276,20 @@ proc ::apart::characterise::deck {kit condition directory {records {}}} {
     return $path
 }
 
-proc ::apart::characterise::WriteSpiceinit {directory} {
+# The start-up file of a build folder, which ngspice reads from the folder
+# it runs in, with a line for each OSDI model file the kit loads.
+proc ::apart::characterise::WriteSpiceinit {directory {osdi {}}} {
     variable spiceinit
     set channel [open [file join $directory .spiceinit] w]
     foreach line [split [string trim $spiceinit] \n] {
         puts $channel [string trim $line]
+    }
+    foreach file $osdi {
+        if {![file readable $file] || [regexp {\s} $file]} {
+            close $channel
+            return -code error "OSDI model file $file cannot be read or holds a space"
+        }
+        puts $channel "osdi $file"
     }
     close $channel
 }
@@ -437,6 +456,8 @@ proc ::apart::characterise::Device {record condition sweeps bodies caps {junctio
     set ratios [::apart::fit::output_ratio [dict get $sweeps $lower] $saturated \
             [expr {$upper - $lower}] [::apart::fit::range_currents $range]]
 
+    set family [dict get $::apart::kit::families [dict get $record family]]
+    set sign [dict get $family sign]
     set table {}
     for {set index 0} {$index < [llength $saturated]} {incr index $cap_stride} {
         set current [lindex $saturated $index 1]
@@ -444,8 +465,8 @@ proc ::apart::characterise::Device {record condition sweeps bodies caps {junctio
             continue
         }
         set row [list [Number $current]]
-        foreach intrinsic {cgs cgd cgb} overlap {cgso cgdo cgbo} {
-            lappend row [Number [expr {[lindex [dict get $caps $overlap] $index] - [lindex [dict get $caps $intrinsic] $index]}]]
+        foreach intrinsic [dict get $family intrinsic] overlap [dict get $family overlap] {
+            lappend row [Number [expr {[lindex [dict get $caps $overlap] $index] + $sign * [lindex [dict get $caps $intrinsic] $index]}]]
         }
         lappend table $row
     }
@@ -475,7 +496,6 @@ proc ::apart::characterise::Device {record condition sweeps bodies caps {junctio
 # reads the three wrdata files of one condition into device dictionaries
 proc ::apart::characterise::Collect {condition directory records} {
     variable drains
-    variable cap_parameters
     set name [lindex $condition 0]
     set points [Points]
     set currents [lmap record $records {Current $record}]
@@ -487,7 +507,7 @@ proc ::apart::characterise::Collect {condition directory records} {
     set twins {}
     foreach record $records {
         if {[dict get $record body] == 0} {
-            foreach parameter $cap_parameters {
+            foreach parameter [CapParameters $record] {
                 lappend vectors [CapVector $record $parameter]
             }
             lappend twins [JunctionVector $record]
@@ -515,7 +535,7 @@ proc ::apart::characterise::Collect {condition directory records} {
         set key [dict get $record key]
         set bodies [dict remove [dict get $sweeps $key] 0]
         set caps {}
-        foreach parameter $cap_parameters {
+        foreach parameter [CapParameters $record] {
             dict set caps $parameter [dict get $capdata [CapVector $record $parameter]]
         }
         set junction [Pairs [dict get $junctiondata scale] [dict get $junctiondata [JunctionVector $record]]]
@@ -549,7 +569,7 @@ proc ::apart::characterise::WriteDevices {path kit devices} {
 proc ::apart::characterise::run {kit builddir {ranges {}}} {
     set directory [file join $builddir char]
     file mkdir $directory
-    WriteSpiceinit $directory
+    WriteSpiceinit $directory [dict get $kit models osdi]
     set records [plan $kit $ranges]
     set conditions [::apart::kit::conditions $kit]
 
