@@ -169,6 +169,42 @@ namespace eval ::apart::test::benches {
         expr {abs([dict get $passives nominal ohms_per_um] / $expected - 1.0) < 0.02}
     } -result 1
 
+    variable sg13g2 [::apart::kit::read [file join $root kits sg13g2.tcl]]
+
+    test passives-3.1 {the SG13G2 deck loads the resistor and capacitor sections and writes lengths in metres} -body {
+        set directory [file join $scratch passives_deck]
+        file mkdir $directory
+        set channel [open [::apart::passives::deck $sg13g2 low $directory]]
+        set lines [split [read $channel] \n]
+        close $channel
+        list [lmap line [lsearch -all -inline $lines .lib*] {list [file tail [lindex $line 1]] [lindex $line 2]}] \
+            [lsearch -inline $lines {xlow *}] [lsearch -inline $lines {xcap *}]
+    } -result {{{cornerRES.lib res_bcs} {cornerCAP.lib cap_bcs}} {xlow low 0 0 rhigh l=0.0001} {xcap top 0 cap_cmim w=1e-05 l=1e-05}}
+
+    # cmim_core holds cap_carea per um2 and 40 aF per um of edge. rhigh
+    # narrows its 0.5 um width by 0.04 um in the subcircuit and again by
+    # xw = -0.04 um in r3_cmc, and adds a head of 80 ohm um / w at each end.
+    test passives-3.2 {SG13G2 passive figures at each corner against the model by hand} -body {
+        set passives [::apart::passives::run $sg13g2 [file join $scratch passives_sg13g2]]
+        set result {}
+        foreach passive {nominal high low} sheet {1360 1700 1020} factor {1.0 1.1 0.9} {
+            set values [dict get $passives $passive]
+            set capacitance [expr {(1.5e-15 * $factor * 100.0 + 40e-18 * 40.0) / 100.0}]
+            set resistance [expr {($sheet * 100.0 / 0.42 + 2.0 * 80e-6 / 0.5e-6) / 100.0}]
+            lappend result $passive \
+                [expr {abs([dict get $values farads_per_um2] / $capacitance - 1.0) < 0.005}] \
+                [expr {abs([dict get $values ohms_per_um] / $resistance - 1.0) < 0.01}] \
+                [expr {[dict get $values voltage_coefficient] >= 0.0 && [dict get $values voltage_coefficient] < 1e-3}]
+        }
+        return $result
+    } -result {nominal 1 1 1 high 1 1 1 low 1 1 1}
+
+    test passives-3.3 {a passive section that the library lacks stops the run} -body {
+        set kit $sg13g2
+        dict set kit models passives high [lreplace [dict get $kit models passives high] 1 1 res_none]
+        ::apart::passives::run $kit [file join $scratch passives_missing]
+    } -returnCodes error -match glob -result {ngspice */passives_high.sp failed*}
+
     file delete -force $scratch
     cleanupTests
 }

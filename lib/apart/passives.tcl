@@ -1,23 +1,24 @@
-namespace eval ::apart::passives {
-    # the combined library keeps typical devices with each passive corner
-    variable sections {nominal tt high hh low ll}
-}
+namespace eval ::apart::passives {}
 
+# The resistor at two voltages and the capacitor in AC, with the kit's
+# libraries and sections for one passive corner.
 proc ::apart::passives::deck {kit passive directory} {
-    variable sections
-    set library [dict get $kit models library]
     set capacitor [dict get $kit devices capacitor]
     set resistor [dict get $kit devices resistor]
+    set length [::apart::kit::length $kit 100]
+    set side [::apart::kit::length $kit 10]
     set name passives_$passive
     set lines [list "* passive elements at $passive passives"]
-    lappend lines ".lib $library [dict get $sections $passive]"
+    foreach {library section} [dict get $kit models passives $passive] {
+        lappend lines ".lib $library $section"
+    }
     lappend lines ".temp 27"
     lappend lines "vlow low 0 0.05"
     lappend lines "vhigh high 0 0.3"
     lappend lines "vac top 0 dc 0 ac 1"
-    lappend lines "xlow low 0 0 $resistor l=100"
-    lappend lines "xhigh high 0 0 $resistor l=100"
-    lappend lines "xcap top 0 $capacitor w=10 l=10"
+    lappend lines "xlow low 0 0 $resistor l=$length"
+    lappend lines "xhigh high 0 0 $resistor l=$length"
+    lappend lines "xcap top 0 $capacitor w=$side l=$side"
     lappend lines ".control"
     lappend lines "set num_threads=1"
     lappend lines "set numdgt=12"
@@ -59,26 +60,18 @@ proc ::apart::passives::parse {text path} {
     return $result
 }
 
-# per passive corner: ohms per um of the resistor at 100 um, its relative change
-# of resistance between 0.05 V and 0.3 V, and farads per um2 of the MiM
+# Per passive corner: ohms per um of the resistor at 100 um, its relative
+# change of resistance between 0.05 V and 0.3 V, and farads per um2 of the
+# MiM. The decks run in their folder, beside the kit's start-up file.
 proc ::apart::passives::run {kit directory} {
     file mkdir $directory
+    ::apart::characterise::WriteSpiceinit $directory [dict get $kit models osdi]
     set result {}
     foreach passive {nominal high low} {
-        set path [deck $kit $passive $directory]
-        set log [file rootname $path].log
-        if {[catch {exec ngspice -b $path 2>@1} text]} {
-            set channel [open $log w]
-            puts $channel $text
-            close $channel
-            return -code error "ngspice failed on $path (log $log)"
-        }
-        set channel [open $log w]
-        puts $channel $text
+        set log [::apart::characterise::ngspice [deck $kit $passive $directory]]
+        set channel [open $log]
+        set text [read $channel]
         close $channel
-        if {[regexp -line {^.*[Ee]rror.*$} $text line]} {
-            return -code error "$log: $line"
-        }
         set values [parse $text $log]
         set low [dict get $values resistance_low]
         set high [dict get $values resistance_high]
