@@ -200,9 +200,9 @@ namespace eval ::apart::test::benches {
     } -result {nominal 1 1 1 high 1 1 1 low 1 1 1}
 
     test passives-3.3 {a passive section that the library lacks stops the run} -body {
-        set kit $sg13g2
-        dict set kit models passives high [lreplace [dict get $kit models passives high] 1 1 res_none]
-        ::apart::passives::run $kit [file join $scratch passives_missing]
+        set variant $sg13g2
+        dict set variant models passives high [lreplace [dict get $variant models passives high] 1 1 res_none]
+        ::apart::passives::run $variant [file join $scratch passives_missing]
     } -returnCodes error -match glob -result {ngspice */passives_high.sp failed*}
 
     file delete -force $scratch

@@ -88,6 +88,26 @@ namespace eval ::apart::test::simulate {
         list [lrange $lines end-2 end] [llength [lsearch -all $lines */parameters_res_high.spice]]
     } -result {{{.temp -40} {.param vdd=1.1} {.option gmin=1e-15 reltol=1e-4 gminsteps=0}} 1}
 
+    variable sg13g2 [::apart::kit::read [file join $root kits sg13g2.tcl]]
+
+    test simulate-2.4 {the SG13G2 header loads the process, resistor and capacitor sections} -body {
+        set lines [::apart::simulate::header $sg13g2 [lindex [::apart::kit::conditions $sg13g2] 1]]
+        list [lmap line [lrange $lines 0 2] {list [lindex $line 0] [file tail [lindex $line 1]] [lindex $line 2]}] \
+            [lrange $lines 3 end]
+    } -result {{{.lib cornerMOSlv.lib mos_ss} {.lib cornerRES.lib res_wcs} {.lib cornerCAP.lib cap_wcs}} {{.temp -40} {.param vdd=1.1} {.option gmin=1e-15 reltol=1e-4 gminsteps=0}}}
+
+    test simulate-2.5 {an SG13G2 passive library that cannot be read fails} -body {
+        set variant $sg13g2
+        dict set variant models passives low [list [file join $cases absent.lib] res_bcs]
+        ::apart::simulate::header $variant {ff ff 1.3 85 low}
+    } -returnCodes error -match glob -result {model library */absent.lib cannot be read}
+
+    test simulate-2.6 {the SG13G2 operating deck reads V_DS from the PSP device inside each subcircuit} -body {
+        set text [::apart::simulate::operating $sg13g2 {tt tt 1.2 27 nominal} ".subckt sqdiv\n.ends sqdiv" \
+            {XMP sg13_lv_pmos XMSP sg13_lv_nmos} {{2e-07 1e-07 4e-07 0.4}} 5e-08 op.txt]
+        lsearch -all -inline [split $text \n] {echo device *}
+    } -result {{echo device 0 XMP $&@n.x1.xmp.nsg13_lv_pmos[vds] >> op.txt} {echo device 0 XMSP $&@n.x1.xmsp.nsg13_lv_nmos[vds] >> op.txt}}
+
     test simulate-2.2 {starting voltages make one card} -body {
         ::apart::simulate::Nodesets x1 {vp 0.5437 yp 0.55 vd 0.45}
     } -result {{.nodeset v(x1.vp)=0.5437 v(x1.yp)=0.55 v(x1.vd)=0.45}}
@@ -170,7 +190,9 @@ namespace eval ::apart::test::simulate {
 
     test simulate-4.1 {Tian's probes on the toy against its return ratio, two cases in one deck} -body {
         set directory [file join $scratch toy]
-        set toykit [dict create models [dict create library [file join $cases simulate_models.lib.spice] sections {toy toy}]]
+        set toylibrary [file join $cases simulate_models.lib.spice]
+        set toykit [dict create models [dict create library $toylibrary sections {toy toy} \
+            passives [dict create nominal [list $toylibrary toy] high [list $toylibrary toy] low [list $toylibrary toy]]]]
         set deck [::apart::simulate::loop_gain $toykit {tt toy 1.2 27 nominal} [toy_netlist] \
             {{p P {300e-9 100e-9 600e-9 0.4}} {s P {200e-9 100e-9 200e-9 0.4}}} 50e-9 [file join $directory toy]]
         ::apart::sizing::RunDecks [dict create toy $deck] $directory

@@ -336,6 +336,32 @@ namespace eval ::apart::test::sizing {
         }
     } -result {any any none rectifying none rectifying rectifying none}
 
+    test sizing-8.3 {the translinear instances by name, cascodes and same-letter mirrors left out} -body {
+        lmap instance {XMP XMP_2 XM3A XM3B_2 XMD XMPS XMPD XMDR XMC1 XMCP XM3 XMN_x} {
+            ::apart::sizing::translinear_instance $instance
+        }
+    } -result {1 1 1 1 1 0 0 0 0 0 0 0}
+
+    # on SG13G2 the cascodes, mirrors and followers share two models
+    test sizing-8.4 {the SG13G2 unit keeps the same saturated transistors and translinear instances} -body {
+        set sg13g2 [::apart::kit::read [file join $root kits sg13g2.tcl]]
+        set ours [lmap {instance model when} [::apart::sizing::Saturated [::apart::unit::geometry $kit $design]] {list $instance $when}]
+        set theirs [lmap {instance model when} [::apart::sizing::Saturated [::apart::unit::geometry $sg13g2 $design]] {list $instance $when}]
+        set translinear [lmap {instance model nets params} [::apart::netlist::instances [::apart::unit::geometry $sg13g2 $design]] {
+            expr {[::apart::sizing::translinear_instance $instance] ? $model : [continue]}
+        }]
+        list [expr {$ours eq $theirs}] [llength $theirs] [lsort -unique $translinear] [llength $translinear]
+    } -result {1 173 sg13_lv_pmos 11}
+
+    test sizing-8.5 {the netlist takes widths and lengths to metres and leaves other values} -body {
+        split [::apart::netlist::subckt [dict create cell x ports {a b} devices {
+            {MX sg13_lv_pmos {a b a a} {w 8 l 0.25}}
+            {RX rhigh {a b vss} {l 600}}
+            {CX cap_cmim {a b} {w 4.5 l 4.5}}
+            {QX model {a b} {n 2}}
+        }] 1e-6] \n
+    } -result {{.subckt x a b} {XMX a b a a sg13_lv_pmos w=8e-06 l=2.5e-07} {XRX a b vss rhigh l=0.0006} {XCX a b cap_cmim w=4.5e-06 l=4.5e-06} {XQX a b model n=2} {.ends x}}
+
     test sizing-9.1 {the sized unit's instance names are unique} -body {
         set names [lmap {instance model nets params} [::apart::netlist::instances [::apart::unit::geometry $kit $design]] {
             set instance

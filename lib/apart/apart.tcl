@@ -158,7 +158,7 @@ proc ::apart::main {kitfile} {
     # the sizing file is written last, so that make sees a whole run
     set design [dict get $result design]
     set geometry [dict get $result geometry]
-    ::apart::netlist::write $geometry [file join cells $name sqdiv.spice] $command
+    ::apart::netlist::write $geometry [file join cells $name sqdiv.spice] $command [dict get $kit models scale]
     ::apart::benches::write $kit $design [file join benches $name] $command
     ::apart::layout::write $geometry [file join layout $name sqdiv.tcl]
     WriteTcl [file join $build sizing.tcl] sizing [dict create design $design geometry $geometry] \

@@ -57,12 +57,27 @@ proc ::apart::simulate::Section {library section} {
     return $lines
 }
 
-# models, temperature and supply of one condition {name process vdd temp passives}
+# Models, temperature and supply of one condition {name process vdd temp
+# passives}. A passive section of the device library itself carries typical
+# devices (the SKY130 combined library), so the process section's passive
+# files are swapped instead; passive sections of other libraries are loaded
+# beside the process section.
 proc ::apart::simulate::header {kit condition} {
     lassign $condition name process vdd temp passives
     set library [dict get $kit models library]
     set section [dict get $kit models sections $process]
-    set lines [models $library $section $passives]
+    set pairs [dict get $kit models passives $passives]
+    if {$library in [dict keys $pairs]} {
+        set lines [models $library $section $passives]
+    } else {
+        set lines [list ".lib $library $section"]
+        foreach {file part} $pairs {
+            if {![file readable $file]} {
+                return -code error "model library $file cannot be read"
+            }
+            lappend lines ".lib $file $part"
+        }
+    }
     lappend lines ".temp $temp" ".param vdd=$vdd" ".option gmin=1e-15 reltol=1e-4 gminsteps=0"
     return $lines
 }
@@ -90,8 +105,8 @@ proc ::apart::simulate::operating {kit condition netlist transistors points ibia
             "echo point $index supply \$&i(vdd) output \$&i(vout) [expr {$index ? ">>" : ">"}] $data" \
             "echo nodes $index [join [lmap node {vp vn vd yp yn yd} {string cat "\$&v(x1.$node)"}]] >> $data"
         foreach {instance model} $transistors {
-            set probe "@m.x1.[string tolower $instance].m$model"
-            lappend lines "echo device $index $instance \$&${probe}\[vds\] >> $data"
+            set probe [::apart::kit::vector $kit x1.[string tolower $instance] $model vds]
+            lappend lines "echo device $index $instance \$&$probe >> $data"
         }
         incr index
     }

@@ -667,9 +667,9 @@ proc ::apart::sizing::predicted_settling {top bottom loop_top loop_bottom linear
 
 # Writes one deck per condition and case into directory, runs them and
 # returns the path of each deck by its key.
-proc ::apart::sizing::RunDecks {decks directory} {
+proc ::apart::sizing::RunDecks {decks directory {osdi {}}} {
     file mkdir $directory
-    ::apart::characterise::WriteSpiceinit $directory
+    ::apart::characterise::WriteSpiceinit $directory $osdi
     set paths {}
     dict for {name text} $decks {
         set path [file join $directory $name.sp]
@@ -699,7 +699,7 @@ proc ::apart::sizing::loaded_netlist {kit geometry} {
     foreach {instance model terminals params} [::apart::netlist::instances $geometry] {
         lappend nets {*}$terminals
     }
-    set lines [split [::apart::netlist::subckt $geometry] \n]
+    set lines [split [::apart::netlist::subckt $geometry [dict get $kit models scale]] \n]
     set wires {}
     dict for {net capacitance} [dict get $kit wiring] {
         if {$net ni $nets} {
@@ -739,7 +739,7 @@ proc ::apart::sizing::LoopGains {kit devices design prediction geometry director
                 [Nodesets $kit $devices $design $prediction $name [lindex $case 2]]]
         }
     }
-    RunDecks $decks $directory
+    RunDecks $decks $directory [dict get $kit models osdi]
     set result {}
     dict for {key text} $decks {
         regexp {^(.*)_([a-z])$} $key -> name label
@@ -837,12 +837,13 @@ proc ::apart::sizing::GainSides {kit design passives gains} {
     return $design
 }
 
-# transistors of the netlist that must stay in saturation, with the points
-# at which each is active: the rectifier branch conducts only where v > u
+# Transistors of the netlist that must stay in saturation, with the points
+# at which each is active: the rectifier branch conducts only where v > u.
+# The unit names every transistor M and nothing else.
 proc ::apart::sizing::Saturated {geometry} {
     set result {}
     foreach {instance model nets params} [::apart::netlist::instances $geometry] {
-        if {![string match *fet* $model]} {
+        if {![string match XM* $instance]} {
             continue
         }
         lassign $nets drain gate
@@ -857,6 +858,12 @@ proc ::apart::sizing::Saturated {geometry} {
         lappend result $instance $model $when
     }
     return $result
+}
+
+# Whether an instance of the netlist is a translinear device. The name
+# decides, because on SG13G2 one model also serves the cascodes and mirrors.
+proc ::apart::sizing::translinear_instance {instance} {
+    regexp {^XM(P|N|D|1|2|3A|3B)(_\d+)?$} $instance
 }
 
 # starting voltages of the nodes and follower inputs at one point
@@ -911,7 +918,7 @@ proc ::apart::sizing::Operating {kit devices design prediction geometry director
         dict set decks op_[lindex $condition 0] [::apart::simulate::operating $kit $condition $netlist \
             $transistors $points [dict get $design ibias] op_[lindex $condition 0].txt]
     }
-    set paths [RunDecks $decks $directory]
+    set paths [RunDecks $decks $directory [dict get $kit models osdi]]
     set result [ReadOperating $paths [llength $points]]
 
     # An operating point that continued from the one before can land on a
@@ -934,7 +941,7 @@ proc ::apart::sizing::Operating {kit devices design prediction geometry director
         }
     }
     if {[dict size $again]} {
-        dict for {key values} [ReadOperating [RunDecks $again $directory] 1] {
+        dict for {key values} [ReadOperating [RunDecks $again $directory [dict get $kit models osdi]] 1] {
             regexp {^(.*)_(\d+)$} $key -> name index
             set vdd [lindex [lsearch -inline -index 0 [::apart::kit::conditions $kit] $name] 2]
             foreach voltage [dict get $values 0 nodes] {
@@ -1128,7 +1135,7 @@ proc ::apart::sizing::size {kit devices passives directory {overrides {}}} {
                 }
                 set vds [dict get $values devices $instance]
                 lappend headroom [dict create device [string range $instance 1 end] value [expr {abs($vds)}]]
-                if {[string match {XM[PND1-3]*} $instance] && ![string match XMC* $instance] && [string match *pfet_01v8 $model]} {
+                if {[translinear_instance $instance]} {
                     lappend drains [expr {abs($vds)}]
                 }
             }
