@@ -212,8 +212,8 @@ namespace eval ::apart::test::kit {
     } -returnCodes error -match glob -result {*key models: missing field family}
 
     test kit-9.11 {an unknown model family is refused} -body {
-        variant {dict set kit models family psp102} sg13g2
-    } -returnCodes error -match glob -result {*key models: family psp102 is not one of bsim4, psp103}
+        variant {dict set kit models family nofamily} sg13g2
+    } -returnCodes error -match glob -result {*key models: family nofamily is not one of bsim4, psp103}
 
     test kit-9.12 {a kit without a scale is refused} -body {
         variant {dict unset kit models scale}
