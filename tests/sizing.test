@@ -259,6 +259,32 @@ namespace eval ::apart::test::sizing {
             [format %.4f [::apart::sizing::FollowerMargin [conditions_kit {ss tt}] $range]]
     } -result {0.0200 0.0200}
 
+    test sizing-6.4 {the least room names its condition and figure, in either order} -body {
+        set range [dict create \
+            tt [list [expr {4.0 * [::apart::fit::thermal_voltage 27] + 0.05}] 0.6] \
+            ss [list 0.5 [expr {1.1 - 4.0 * [::apart::fit::thermal_voltage -40] - 0.02}]]]
+        lmap order {{tt ss} {ss tt}} {
+            lrange [::apart::sizing::FollowerRoom [conditions_kit $order] $range] 1 2
+        }
+    } -result {{ss input_top_v} {ss input_top_v}}
+
+    proc trial {w units inversion room short} {
+        dict create translinear [list $w 0.25] standing_units $units inversion $inversion \
+            room $room short $short feasible 0
+    }
+
+    test sizing-6.5 {the stop names the failed trial of most follower room, in either order} -body {
+        set near [trial 8 3 0.09 -0.16 {P sf_hot_low input_top_v {8 0.8}}]
+        set far [trial 10 1 0.08 -0.31 {N ss input_top_v {1 0.8}}]
+        set barred [trial 4 1 0.12 0.05 {}]
+        list [::apart::sizing::Nearest [list $near $far $barred] 0.1] \
+            [string equal [::apart::sizing::Nearest [list $barred $far $near] 0.1] [::apart::sizing::Nearest [list $near $far $barred] 0.1]]
+    } -result {{the nearest, W/L 8/0.25 with I_c 3/8, leaves follower P (8/0.8) 0.160 V short of 4 U_T at sf_hot_low, figure input_top_v} 1}
+
+    test sizing-6.6 {with no trial in weak inversion the stop names the least inversion} -body {
+        ::apart::sizing::Nearest [list [trial 4 1 0.14 0.05 {}] [trial 8 2 0.12 0.02 {}]] 0.1
+    } -result {the nearest, W/L 8/0.25 with I_c 2/8, has translinear inversion 0.120 against 0.1}
+
     # The next side of loop P from its last two trials, given as side and
     # margin from the target. N and D repeat a side and take no step.
     proc next_side {first last} {

@@ -529,18 +529,57 @@ proc ::apart::sizing::FollowerRange {kit devices design prediction loop geometry
     return $range
 }
 
-# the follower input must stay 4 U_T inside the rails, where the second
-# stage and its load both keep their saturation
-proc ::apart::sizing::FollowerMargin {kit range} {
+# The follower input must stay 4 U_T inside the rails, where the second
+# stage and its load both keep their saturation. The least room is given
+# with its condition and the figure that sets it.
+proc ::apart::sizing::FollowerRoom {kit range} {
     variable headroom_factor
-    set least Inf
+    set least {Inf {} {}}
     foreach condition [::apart::kit::conditions $kit] {
         set cond [Condition $condition]
         set limit [expr {$headroom_factor * [::apart::fit::thermal_voltage [dict get $cond temp]]}]
         lassign [dict get $range [dict get $cond name]] low high
-        set least [expr {min($least, $low - $limit, [dict get $cond vdd] - $limit - $high)}]
+        foreach room [list [expr {$low - $limit}] [expr {[dict get $cond vdd] - $limit - $high}]] \
+                figure {input_low_v input_top_v} {
+            if {$room < [lindex $least 0]} {
+                set least [list $room [dict get $cond name] $figure]
+            }
+        }
     }
     return $least
+}
+
+proc ::apart::sizing::FollowerMargin {kit range} {
+    lindex [FollowerRoom $kit $range] 0
+}
+
+# the failed trial nearest to feasible, with its device, condition and
+# figure: the least follower room among those in weak inversion, or else
+# the least inversion coefficient
+proc ::apart::sizing::Nearest {trials inversion_limit} {
+    set nearest {}
+    foreach trial $trials {
+        if {[dict get $trial inversion] > $inversion_limit} {
+            continue
+        }
+        if {$nearest eq {} || [dict get $trial room] > [dict get $nearest room]} {
+            set nearest $trial
+        }
+    }
+    if {$nearest ne {}} {
+        lassign [dict get $nearest short] loop condition figure geometry
+        return [format "the nearest, W/L %s with I_c %d/8, leaves follower %s (%s) %.3f V short of 4 U_T at %s, figure %s" \
+            [join [dict get $nearest translinear] /] [dict get $nearest standing_units] $loop [join $geometry /] \
+            [expr {-[dict get $nearest room]}] $condition $figure]
+    }
+    foreach trial $trials {
+        if {$nearest eq {} || [dict get $trial inversion] < [dict get $nearest inversion]} {
+            set nearest $trial
+        }
+    }
+    format "the nearest, W/L %s with I_c %d/8, has translinear inversion %.3f against %s" \
+        [join [dict get $nearest translinear] /] [dict get $nearest standing_units] \
+        [dict get $nearest inversion] $inversion_limit
 }
 
 # The choices of the model stage: the translinear geometry and the standing
@@ -565,17 +604,24 @@ proc ::apart::sizing::Choose {kit devices design} {
                 set error [expr {max($error, abs([dict get $prediction $name worst]))}]
             }
             set room Inf
+            set short {}
             foreach loop {P N D} {
-                set margin -Inf
+                set margin {-Inf {} {}}
                 foreach candidate [dict get $kit candidates follower] {
                     set range [FollowerRange $kit $devices $trial $prediction $loop $candidate]
-                    set margin [expr {max($margin, [FollowerMargin $kit $range])}]
+                    set found [FollowerRoom $kit $range]
+                    if {[lindex $found 0] > [lindex $margin 0]} {
+                        set margin [concat $found [list $candidate]]
+                    }
                 }
-                set room [expr {min($room, $margin)}]
+                if {[lindex $margin 0] < $room} {
+                    set room [lindex $margin 0]
+                    set short [concat [list $loop] [lrange $margin 1 end]]
+                }
             }
             set feasible [expr {$inversion <= $inversion_limit && $room >= 0.0}]
             lappend trials [dict create translinear [list $w $l] standing_units $units \
-                inversion $inversion error $error room $room feasible $feasible]
+                inversion $inversion error $error room $room short $short feasible $feasible]
             if {$feasible && ($best eq {} || $error < [lindex $best 1]
                     || ($error == [lindex $best 1] && $w * $l < [lindex $best 2]))} {
                 set best [list $trial $error [expr {$w * $l}] $prediction]
@@ -583,7 +629,7 @@ proc ::apart::sizing::Choose {kit devices design} {
         }
     }
     if {$best eq {}} {
-        return -code error "no translinear candidate and standing current keep I/I_spec <= $inversion_limit and a follower in range at every condition"
+        return -code error "no translinear candidate and standing current keep I/I_spec <= $inversion_limit and a follower in range at every condition; [Nearest $trials $inversion_limit]"
     }
     lassign $best design error area prediction
 
