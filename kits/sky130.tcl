@@ -11,6 +11,7 @@ set kit {
     unit_current {min 100e-9 max 300e-9}
     divisor_current {min 200e-9 max 600e-9}
     templates 9
+    pixels 9
     temperature {min -40 max 85}
 
     corners {

@@ -5,7 +5,7 @@ namespace eval ::apart::kit {
 
     variable names {sky130 sg13g2}
     variable keys {
-        name supply unit_current divisor_current templates temperature
+        name supply unit_current divisor_current templates pixels temperature
         corners crossings devices candidates models wiring drain_diffusion
     }
     variable roles {translinear tcascode nmirror ncascode pmirror pcascode follower capacitor resistor}
@@ -77,6 +77,7 @@ proc ::apart::kit::read {path} {
             CheckBounds $key [dict get $kit $key] {min max} 0 $::apart::kit::current_limit
         }
         CheckTemplates [dict get $kit templates]
+        CheckPixels [dict get $kit pixels]
         CheckBounds temperature [dict get $kit temperature] {min max} {*}$::apart::kit::temperature_limits
         set sections [CheckModels [dict get $kit models]]
         set names {}
@@ -161,6 +162,13 @@ proc ::apart::kit::CheckBounds {key value fields low high} {
 proc ::apart::kit::CheckTemplates {value} {
     if {![string is integer -strict $value] || $value < 1} {
         Fail templates "$value is not a positive integer"
+    }
+}
+
+# the entries of a pattern, K of the calculator paper's eq. 6 and 32
+proc ::apart::kit::CheckPixels {value} {
+    if {![string is integer -strict $value] || $value < 1} {
+        Fail pixels "$value is not a positive integer"
     }
 }
 
