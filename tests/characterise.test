@@ -105,7 +105,7 @@ namespace eval ::apart::test::characterise {
                 [llength [dict get $device sweep 0.15]] [dict keys [dict get $follower body]] \
                 [expr {[::apart::fit::vgs_at $follower 300e-9 0.6 0.6] > [::apart::fit::vgs_at $follower 300e-9]}] \
                 [expr {[::apart::fit::vgs_at $follower 300e-9] < 0.0}] [lindex [dict get $device sweep 0.6] 0 0]
-    } -result {tt 7 {model w l type roles process vdd temp ut range i_s n n_ends n_spread n_weak i_spec gds_ratio leakage sweep caps junction} 1 1 1 1201 {0.3 0.6 0.9} 1 1 -0.6}
+    } -result {tt 7 {model w l type roles process vdd temp ut range i_s n n_ends n_spread n_weak i_spec gds_ratio leakage sweep caps junction mismatch} 1 1 1 1201 {0.3 0.6 0.9} 1 1 -0.6}
 
     # A second simulation measures the drain's capacitance as the AC
     # charging current of a drain held 0.6 V below its source and gate. It

@@ -205,6 +205,7 @@ proc ::apart::characterise::deck {kit condition directory {records {}}} {
         }
     }
     lappend lines ""
+    lappend lines {*}[MismatchInstances $kit $records]
 
     # junction twins, off, with the drain reverse biased by vjunction
     lappend lines "vjunction junction 0 0"
@@ -241,7 +242,7 @@ proc ::apart::characterise::deck {kit condition directory {records {}}} {
     lappend lines "set num_threads=1"
     lappend lines "set wr_singlescale"
     lappend lines "set wr_vecnames"
-    foreach vector [concat $currents $caps $junctions] {
+    foreach vector [concat $currents $caps $junctions [MismatchCurrents $kit $records]] {
         lappend lines "save $vector"
     }
     foreach drain $drains {
@@ -251,6 +252,7 @@ proc ::apart::characterise::deck {kit condition directory {records {}}} {
         lappend lines "dc vdrive [dict get $sweep start] [dict get $sweep stop] [dict get $sweep step]"
         lappend lines "wrdata [DataFile $name $drain] [join $currents]"
     }
+    lappend lines {*}[MismatchWrite $kit $name $records]
     lappend lines "wrdata [CapFile $name] [join $caps]"
     set top [expr {([JunctionPoints $vdd] - 1) * $junction_step}]
     lappend lines "dc vjunction 0 [Number $top] $junction_step"
@@ -561,6 +563,7 @@ proc ::apart::characterise::run {kit builddir {ranges {}}} {
         }
         file delete [file join $directory [CapFile $name]]
         file delete [file join $directory [JunctionFile $name]]
+        file delete [file join $directory [MismatchFile $name]]
         lappend decks [deck $kit $condition $directory $records]
     }
     set jobs [expr {min([exec nproc], [llength $decks])}]
@@ -568,9 +571,130 @@ proc ::apart::characterise::run {kit builddir {ranges {}}} {
 
     set devices {}
     foreach condition $conditions {
-        dict set devices [lindex $condition 0] [Collect $condition $directory $records]
+        dict set devices [lindex $condition 0] [CollectMismatch $kit $condition $directory $records \
+                [Collect $condition $directory $records]]
     }
     WriteDevices [file join $builddir devices.tcl] $kit $devices
+    return $devices
+}
+
+# The mismatch sweep repeats each translinear candidate with the kit's
+# mismatch term switched on. The models switch that term with a global
+# parameter and draw it by AGAUSS as each instance is expanded, so a wrapper
+# that sets the parameter in its own scope gives every instance of it a draw
+# of its own and leaves the nominal instances at zero. The draws follow from
+# the seed and from every instance placed before them, so one kit gets the
+# same draws at every condition. A kit without a switch here gets no sweep,
+# and the sizing stage then stops at eq. 32 and 36.
+namespace eval ::apart::characterise {
+    variable mismatch_count 40
+    variable mismatch_seed 1729
+    variable mismatch_switches {sky130 MC_MM_SWITCH}
+}
+
+proc ::apart::characterise::MismatchFile {name} {
+    return ${name}_mismatch.txt
+}
+
+proc ::apart::characterise::MismatchWrapper {model} {
+    return mismatch_$model
+}
+
+# one record per repeated instance, none for a kit without a switch
+proc ::apart::characterise::MismatchPlan {kit records} {
+    variable mismatch_count
+    variable mismatch_switches
+    if {![dict exists $mismatch_switches [dict get $kit name]]} {
+        return {}
+    }
+    set plan {}
+    set number 0
+    foreach record $records {
+        if {"translinear" ni [dict get $record roles] || [dict get $record body] != 0} {
+            continue
+        }
+        for {set copy 0} {$copy < $mismatch_count} {incr copy} {
+            incr number
+            lappend plan [dict create key [dict get $record key] model [dict get $record model] \
+                    w [dict get $record w] l [dict get $record l] type [dict get $record type] \
+                    range [dict get $record range] instance xmismatch$number meter vmismatch$number]
+        }
+    }
+    return $plan
+}
+
+proc ::apart::characterise::MismatchCurrents {kit records} {
+    lmap record [MismatchPlan $kit $records] {Current $record}
+}
+
+proc ::apart::characterise::MismatchInstances {kit records} {
+    variable mismatch_seed
+    variable mismatch_switches
+    set plan [MismatchPlan $kit $records]
+    if {![llength $plan]} {
+        return {}
+    }
+    set model [dict get $kit devices translinear]
+    set wrapper [MismatchWrapper $model]
+    set lines {}
+    lappend lines ".option seed=$mismatch_seed"
+    lappend lines ".subckt $wrapper d g s b w=1 l=1"
+    lappend lines ".param [dict get $mismatch_switches [dict get $kit name]]=1"
+    lappend lines "xmodel d g s b $model w={w} l={l}"
+    lappend lines ".ends $wrapper"
+    foreach record $plan {
+        set instance [dict get $record instance]
+        set meter [dict get $record meter]
+        set size "w=[dict get $record w] l=[dict get $record l]"
+        if {[dict get $record type] eq "p"} {
+            lappend lines "$instance d_$instance gate_p vdd vdd $wrapper $size"
+            lappend lines "$meter d_$instance drain_p 0"
+        } else {
+            lappend lines "$instance d_$instance gate_n 0 0 $wrapper $size"
+            lappend lines "$meter drain_n d_$instance 0"
+        }
+    }
+    lappend lines ""
+    return $lines
+}
+
+# written after the drain loop, whose last sweep is the upper drain voltage
+# that the fits take
+proc ::apart::characterise::MismatchWrite {kit name records} {
+    set currents [MismatchCurrents $kit $records]
+    if {![llength $currents]} {
+        return {}
+    }
+    list "wrdata [MismatchFile $name] [join $currents]"
+}
+
+# Adds to each translinear device of one condition the seed, the count and
+# the fitted n and I_s of every repeated instance, fitted as the nominal
+# device is.
+proc ::apart::characterise::CollectMismatch {kit condition directory records devices} {
+    variable mismatch_count
+    variable mismatch_seed
+    set plan [MismatchPlan $kit $records]
+    if {![llength $plan]} {
+        return $devices
+    }
+    set name [lindex $condition 0]
+    set ut [::apart::fit::thermal_voltage [lindex $condition 3]]
+    set table [::apart::wrdata::read [file join $directory [MismatchFile $name]] \
+            [MismatchCurrents $kit $records] [Points]]
+    set fits {}
+    set voltages [dict get $table scale]
+    foreach record $plan {
+        set sweep [lmap voltage $voltages current [dict get $table [Current $record]] {list $voltage $current}]
+        if {[catch {::apart::fit::exponential $sweep $ut [dict get $record range]} fit]} {
+            return -code error "$name, [dict get $record key], [dict get $record instance]: $fit"
+        }
+        dict lappend fits [dict get $record key] [list [Number [dict get $fit n]] [Number [dict get $fit i_s]]]
+    }
+    dict for {key pairs} $fits {
+        dict set devices $key mismatch [dict create seed $mismatch_seed count $mismatch_count \
+                n [lmap pair $pairs {lindex $pair 0}] i_s [lmap pair $pairs {lindex $pair 1}]]
+    }
     return $devices
 }
 
