@@ -2,7 +2,7 @@ namespace eval ::apart {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-foreach file {kit wrdata fit characterise passives simulate unit sizing netlist benches layout} {
+foreach file {kit wrdata fit characterise passives simulate unit mismatch sizing netlist benches layout} {
     source [file join [file dirname [file normalize [info script]]] $file.tcl]
 }
 
@@ -107,6 +107,7 @@ proc ::apart::report {result} {
                 [join [lmap value [lrange $point 0 2] {expr {round($value * 1e9)}}] ", "] [lindex $point 3] [expr {$error * 1e9}]]
         }
     }
+    lappend lines {*}[::apart::mismatch::lines [dict get $result mismatch]]
     foreach item [dict get $result figures] {
         lappend lines [format "%-13s %-18s %-16s %11.4g %s %-9.4g %s" [dict get $item condition] \
             [dict get $item device] [dict get $item figure] [dict get $item value] \

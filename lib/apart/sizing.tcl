@@ -999,6 +999,9 @@ proc ::apart::sizing::size {kit devices passives directory {overrides {}}} {
     dict set design resistance [expr {[dict get $design resistor l] * [dict get $passives nominal ohms_per_um]}]
     lassign [Choose $kit $devices $design] design prediction trials
 
+    # eq. 32 and 36 before the long runs, which a missing sweep would waste
+    set mismatch [::apart::mismatch::bounds $kit $devices $design]
+
     # gate network: C_1 + C_2 a margin above the gate parasitics
     set parasitic 0.0
     set density Inf
@@ -1220,7 +1223,7 @@ proc ::apart::sizing::size {kit devices passives directory {overrides {}}} {
 
     dict create design $design geometry $geometry figures $figures prediction $prediction \
         trials $trials candidates $candidates element $element report $report \
-        errors [DrainErrors $kit $devices $design] corners [Corners $kit] \
+        errors [DrainErrors $kit $devices $design] corners [Corners $kit] mismatch $mismatch \
         standing [lmap d [list [dict get $kit divisor_current min] [dict get $kit divisor_current max]] {
             dict get [forced $design 0.0 0.0 $d] standing
         }]

@@ -21,10 +21,10 @@ The project needs Tcl 8.6 with tcltest, GNU make, ngspice, Magic, netgen, the sk
 
 | File | Written by | Contents |
 |---|---|---|
-| build/sky130/devices.tcl | characterisation | sweeps, fits, I_spec, g_ds/I, gate capacitances and drain junction capacitance per corner, crossing and geometry |
+| build/sky130/devices.tcl | characterisation | sweeps, fits, I_spec, g_ds/I, gate capacitances and drain junction capacitance per corner, crossing and geometry, and the fitted n and I_s of 40 mismatch draws of each translinear candidate |
 | build/sky130/passives.tcl | characterisation | MiM density and poly resistance per passive corner |
 | build/sky130/sizing.tcl | sizing | the design choices and the per-unit geometry table |
-| build/sky130/sizing_report.txt | sizing | the choices and their predicted errors, the shared drain voltage, the supply current, each loop's crossover, phase margin and gain margin, the node times, the predicted error with every drain at its own voltage at every grid point, the full-scale figure, and every assertion at every corner and crossing |
+| build/sky130/sizing_report.txt | sizing | the choices and their predicted errors, the shared drain voltage, the supply current, each loop's crossover, phase margin and gain margin, the node times, the predicted error with every drain at its own voltage at every grid point, the full-scale figure, the mismatch bounds of eq. 32 and 36 at each corner, and every assertion at every corner and crossing |
 | build/sky130/check | sizing | the ngspice decks and logs of the loop-gain and operating-point checks |
 | cells/sky130/sqdiv.spice | netlist writer | the unit's schematic |
 | benches/sky130/transfer.sp, step.sp | bench writer | the sign-off benches of the unit |
