@@ -252,6 +252,64 @@ The predicted settling of the step bench takes the P loop at the step's final po
 
 The prediction is twice the schematic's settling at tt, and the test predict-3.1, which allows 30 %, is a listed miss. The down step sets the predicted figure, 4.6 time constants of 392 ns with the wired node times of a and x3 added. The sizing report of commit b4da295, whose node times had neither wire load nor drain junctions, gave 1920 ns. The sign-off run settles the down step at tt in 951 ns and the up step in 848 ns against a predicted 1622 ns. The supply figure of the sizing stage is an operating point of the sized netlist, not a model.
 
+Mismatch bounds
+---------------
+
+The characterisation deck of each condition repeats every translinear candidate 40 times inside a wrapper subcircuit that sets MC_MM_SWITCH to 1 in its own scope. Each repeated instance then takes its own AGAUSS draw of the model's threshold term, sw_mm_vth0 / sqrt(W L) with sw_mm_vth0 = 5.856 mV for pfet_01v8, and the nominal instances keep the term at zero. The deck sets ``.option seed=1729``, so the draws are fixed and are the same at every condition. Each instance is fitted over the nominal device's current range in the same way as the nominal device, and Delta n and Delta I_s/I_s are the standard deviations of the fitted n and ln I_s over the 40 instances.
+
+The sizing stage evaluates eq. 32 and 36 of the calculator paper at tt, ss and ff for the chosen translinear geometry and prints them with their inputs. They are printed and not asserted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Symbol
+     - Meaning
+     - Source
+   * - K
+     - entries of a pattern, which is the number of squarer/divider units of eq. 10
+     - kit key pixels, 9
+   * - I_L, I_H
+     - ends of the input range, the black and white pixel currents of section 5
+     - kit key unit_current, 100 and 300 nA
+   * - n, I_s
+     - nominal fit of eq. 12 for the translinear device at the corner
+     - devices.tcl
+   * - Delta n, Delta I_s/I_s
+     - one standard deviation over the repeated instances
+     - devices.tcl
+
+The kit key templates is the number of stored templates. It equals K in this release only because both are nine.
+
+The paper writes ln I_H in eq. 32. The logarithm comes from eq. 30, whose currents are those of eq. 28 divided by I_s, so the tool takes ln(I_H/I_s) with I_s of eq. 12, the current at V_SG = 0. Eq. 31 sums three such logarithms, so the deviation it implies for one circuit is three times the one stated before eq. 32. The tool evaluates eq. 32 as printed.
+
+Both equations stack the largest current ratio I_H^2/I_L with one sign in every device of every unit, so they are bounds and not expected errors. The model's mismatch term moves the threshold only, and the true Delta n of this model is zero. The fitted Delta n, near 1e-3 of n, comes from the fit's current window, which takes other points of the 2 mV grid when the curve shifts (test mismatch-5.4), so eq. 32 here measures the resolution of the fit. The unit's translinear devices carry currents down to the standing current I_c, 12.5 nA at the smallest divisor (sizing report), which lies outside the paper's range of 100 to 300 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Delta n, of n
+     - 0.00194 of 1.9403
+     - 0.00183 of 2.3545
+     - 0.000797 of 1.6965
+   * - Delta I_s/I_s
+     - 0.072
+     - 0.079
+     - 0.065
+   * - eq. 32
+     - 353 nA
+     - 371 nA
+     - 121 nA
+   * - eq. 36
+     - 5247 nA
+     - 5735 nA
+     - 4746 nA
+
+The figures come from a characterisation of all sixteen conditions with this revision of lib/apart/characterise.tcl, evaluated by lib/apart/mismatch.tcl for the translinear geometry of the committed sizing, 8/0.25 um. The sizing report was not rebuilt with them.
+
 Results
 -------
 
@@ -353,6 +411,6 @@ The wire load in kits/sky130.tcl was extracted from the layout of the second att
 
 After a step of the divisor from 600 to 200 nA with v above u, the output takes about 40 us to recover at ss after extraction and 10 to 20 us at tt. The test recovery-1.1 holds the schematic at ss to the transfer row's 6 nA within 10 us and is a listed miss, with 59.4 nA against 51.6 nA at rest.
 
-Mismatch was not simulated in this release.
+Mismatch of the unit was not simulated in this release. Only the translinear device was drawn, for the bounds of eq. 32 and 36 (Mismatch bounds).
 
 A clean-clone run of .ci/run, with the characterisation and sizing from an empty build, the test suite, the layout, the check of the committed views and the sign-off run, took 946 s and 79 CPU-minutes on the 8-core development machine. The sign-off run took 361 s of that. Timed on its own in the working tree, the same sign-off run took 7 minutes and 25.6 CPU-minutes.
