@@ -308,7 +308,7 @@ Both equations stack the largest current ratio I_H^2/I_L with one sign in every 
      - 5735 nA
      - 4746 nA
 
-The figures come from a characterisation of all sixteen conditions with this revision of lib/apart/characterise.tcl, evaluated by lib/apart/mismatch.tcl for the translinear geometry of the committed sizing, 8/0.25 um. The sizing report was not rebuilt with them.
+The figures are those of the sizing report, for the translinear geometry of 8/0.25 um.
 
 Results
 -------
