@@ -6,7 +6,10 @@
 # that of rppd (1360 against 260 ohm per square at res_typ), so a few
 # megohms take a fifth of the poly. The PSP and resistor models are OSDI
 # devices, which the start-up file of each build folder loads, and the
-# cards take lengths in metres.
+# cards take lengths in metres. The mismatch sections of cornerMOSlv.lib
+# give every instance its own draw of threshold, mobility, width and length
+# while its parameter mm_ok is 1, which is the default, so the
+# characterisation gives mm_ok to every instance it places.
 #
 # There is no SG13G2 layout yet, so the wiring entry repeats the SKY130
 # extraction of the unit's layout as an estimate of the wire load. The
@@ -83,6 +86,13 @@ set kit {
     models {
         library {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib}
         sections {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs}
+        mismatch {
+            sections {
+                tt mos_tt_mismatch ss mos_ss_mismatch ff mos_ff_mismatch
+                sf mos_sf_mismatch fs mos_fs_mismatch
+            }
+            switch {instance mm_ok}
+        }
         passives {
             nominal {
                 {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib} res_typ

@@ -3,7 +3,9 @@
 # check decks, in farads to ground per net, from the extraction of the
 # unit's layout by the sign-off run. The drain diffusion is the length in um
 # of a finger's drain beyond its gate in the layout writer, which sets the
-# area and perimeter of the junction in the characterisation.
+# area and perimeter of the junction in the characterisation. The combined
+# library keeps the mismatch term in its process sections, switched on by
+# the global parameter MC_MM_SWITCH.
 set kit {
     name sky130
 
@@ -74,6 +76,10 @@ set kit {
     models {
         library {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
         sections {tt tt ss ss ff ff sf sf fs fs}
+        mismatch {
+            sections {tt tt ss ss ff ff sf sf fs fs}
+            switch {parameter MC_MM_SWITCH}
+        }
         passives {
             nominal {{$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice} tt}
             high {{$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice} hh}

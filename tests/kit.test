@@ -235,6 +235,51 @@ namespace eval ::apart::test::kit {
         variant {dict set kit models startup {}} sg13g2
     } -returnCodes error -match glob -result {*key models: unknown field startup}
 
+    test kit-10.1 {both kits read with their mismatch sections and switches} -body {
+        set sky130 [dict get [::apart::kit::read $path] models mismatch]
+        set ihp [dict get [::apart::kit::read $sg13g2_path] models mismatch]
+        list [dict get $sky130 sections ss] [dict get $sky130 switch] \
+                [dict get $ihp sections ss] [dict get $ihp sections fs] [dict get $ihp switch]
+    } -result {ss {parameter MC_MM_SWITCH} mos_ss_mismatch mos_fs_mismatch {instance mm_ok}}
+
+    test kit-10.2 {a kit without mismatch sections is refused} -body {
+        variant {dict unset kit models mismatch} sg13g2
+    } -returnCodes error -match glob -result {*key models: missing field mismatch}
+
+    test kit-10.3 {a process without a mismatch section is refused} -body {
+        variant {dict unset kit models mismatch sections sf} sg13g2
+    } -returnCodes error -match glob -result {*key models: mismatch: process sf has no mismatch section}
+
+    test kit-10.4 {a mismatch section of an unknown process is refused} -body {
+        variant {dict set kit models mismatch sections typical mos_tt_mismatch} sg13g2
+    } -returnCodes error -match glob -result {*key models: mismatch: process typical has no section in sections}
+
+    test kit-10.5 {two mismatch sections in one place are refused} -body {
+        variant {dict set kit models mismatch sections tt {mos_tt_mismatch mos_tt}} sg13g2
+    } -returnCodes error -match glob -result {*key models: mismatch: process tt names no single section}
+
+    test kit-10.6 {an unknown switch kind is refused} -body {
+        variant {dict set kit models mismatch switch {global mm_ok}} sg13g2
+    } -returnCodes error -match glob -result {*key models: mismatch: switch {global mm_ok} is not one of parameter, instance with a parameter name}
+
+    test kit-10.7 {a garbled switch name and a switch without a name are refused} -body {
+        list [catch {variant {dict set kit models mismatch switch {instance mm-ok}} sg13g2} message] \
+                [string match {*switch {instance mm-ok} is not one of*} $message] \
+                [catch {variant {dict set kit models mismatch switch instance} sg13g2} message] \
+                [string match {*switch {instance} is not one of*} $message]
+    } -result {1 1 1 1}
+
+    test kit-10.8 {a mismatch entry without a switch or with an unknown field is refused} -body {
+        list [catch {variant {dict unset kit models mismatch switch}} message] \
+                [string match {*key models: mismatch: missing field switch} $message] \
+                [catch {variant {dict set kit models mismatch seed 1729}} message] \
+                [string match {*key models: mismatch: unknown field seed} $message]
+    } -result {1 1 1 1}
+
+    test kit-10.9 {a mismatch entry that is no dictionary is refused} -body {
+        variant {dict set kit models mismatch {sections}} sg13g2
+    } -returnCodes error -match glob -result {*key models: mismatch is not a dictionary of sections, switch}
+
     cleanupTests
 }
 namespace delete ::apart::test::kit

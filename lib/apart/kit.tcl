@@ -28,7 +28,12 @@ namespace eval ::apart::kit {
             junction cjd source_area 1
         }
     }
-    variable model_fields {library sections passives osdi family scale}
+    variable model_fields {library sections mismatch passives osdi family scale}
+
+    # How the models switch their mismatch term on: a global parameter that
+    # a wrapper sets in its own scope, or an instance parameter that every
+    # instance is given.
+    variable switch_kinds {parameter instance}
 
     # limits of a plausible kit, not of a particular process
     variable temperature_limits {-55 150}
@@ -255,6 +260,7 @@ proc ::apart::kit::CheckModels {models} {
     if {![IsDictionary $sections] || [dict size $sections] == 0} {
         Fail models "sections is not a dictionary of process to library section"
     }
+    CheckMismatch [dict get $models mismatch] [dict keys $sections]
 
     # passive corners, each a list of library and section pairs
     set table [dict get $models passives]
@@ -303,6 +309,52 @@ proc ::apart::kit::CheckModels {models} {
         Fail models "scale $scale is not a number above 0 and at most 1"
     }
     return [dict keys $sections]
+}
+
+# The library sections that carry the mismatch term, one for every process,
+# and the switch of that term.
+proc ::apart::kit::CheckMismatch {mismatch processes} {
+    variable switch_kinds
+    set fields {sections switch}
+    if {![IsDictionary $mismatch]} {
+        Fail models "mismatch is not a dictionary of [join $fields {, }]"
+    }
+    foreach field [dict keys $mismatch] {
+        if {$field ni $fields} {
+            Fail models "mismatch: unknown field $field"
+        }
+    }
+    foreach field $fields {
+        if {![dict exists $mismatch $field]} {
+            Fail models "mismatch: missing field $field"
+        }
+    }
+
+    set sections [dict get $mismatch sections]
+    if {![IsDictionary $sections]} {
+        Fail models "mismatch: sections is not a dictionary of process to library section"
+    }
+    foreach process [dict keys $sections] {
+        if {$process ni $processes} {
+            Fail models "mismatch: process $process has no section in sections"
+        }
+    }
+    foreach process $processes {
+        if {![dict exists $sections $process]} {
+            Fail models "mismatch: process $process has no mismatch section"
+        }
+        set section [dict get $sections $process]
+        if {[llength $section] != 1 || $section eq ""} {
+            Fail models "mismatch: process $process names no single section"
+        }
+    }
+
+    set switch [dict get $mismatch switch]
+    if {[catch {llength $switch} count] || $count != 2
+            || [lindex $switch 0] ni $switch_kinds
+            || ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [lindex $switch 1]]} {
+        Fail models "mismatch: switch {$switch} is not one of [join $switch_kinds {, }] with a parameter name"
+    }
 }
 
 # Corners and crossings share one form and one name space.
