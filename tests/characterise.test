@@ -224,7 +224,7 @@ namespace eval ::apart::test::characterise {
                 [expr {[::apart::fit::vgs_at $follower 300e-9 0.6 0.6] > [::apart::fit::vgs_at $follower 300e-9]}] \
                 [lmap line $osdi {file tail [lindex $line 1]}] \
                 [llength [lmap line $osdi {expr {[file readable [lindex $line 1]] ? [continue] : $line}}]]
-    } -result {tt 8 {model w l type roles process vdd temp ut range i_s n n_ends n_spread n_weak i_spec gds_ratio leakage sweep caps junction} 1 1 1 {0.3 0.6 0.9} 1 {psp103.osdi psp103_nqs.osdi r3_cmc.osdi} 0}
+    } -result {tt 8 {model w l type roles process vdd temp ut range i_s n n_ends n_spread n_weak i_spec gds_ratio leakage sweep caps junction mismatch} 1 1 1 {0.3 0.6 0.9} 1 {psp103.osdi psp103_nqs.osdi r3_cmc.osdi} 0}
 
     test characterise-4.2 {the SG13G2 deck fails in a folder without the start-up file} -body {
         set directory [file join $scratch bare]

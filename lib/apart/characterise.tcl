@@ -165,7 +165,8 @@ proc ::apart::characterise::deck {kit condition directory {records {}}} {
         set records [plan $kit]
     }
     set library [dict get $kit models library]
-    set section [dict get $kit models sections $process]
+    set section [dict get $kit models mismatch sections $process]
+    set off [MismatchOff $kit]
     set first [lindex $drains 0]
 
     set lines {}
@@ -196,7 +197,7 @@ proc ::apart::characterise::deck {kit condition directory {records {}}} {
         set meter [dict get $record meter]
         set node d_$instance
         set body [dict get $record body]
-        set size "w=[::apart::kit::length $kit [dict get $record w]] l=[::apart::kit::length $kit [dict get $record l]]"
+        set size "w=[::apart::kit::length $kit [dict get $record w]] l=[::apart::kit::length $kit [dict get $record l]]$off"
         if {[dict get $record type] eq "p"} {
             lappend lines "$instance $node gate_p vdd vdd [dict get $record model] $size"
             lappend lines "$meter $node drain_p 0"
@@ -227,6 +228,7 @@ proc ::apart::characterise::deck {kit condition directory {records {}}} {
         if {[dict get [::apart::kit::family $kit] source_area]} {
             append size " as=$area ps=$perimeter"
         }
+        append size $off
         set twin xjunction[string range [dict get $record instance] 7 end]
         if {[dict get $record type] eq "p"} {
             lappend lines "$twin junction_p vdd vdd vdd [dict get $record model] $size"
@@ -598,18 +600,21 @@ proc ::apart::characterise::run {kit builddir {ranges {}}} {
     return $devices
 }
 
-# The mismatch sweep repeats each translinear candidate with the kit's
-# mismatch term switched on. The models switch that term with a global
-# parameter and draw it by AGAUSS as each instance is expanded, so a wrapper
-# that sets the parameter in its own scope gives every instance of it a draw
-# of its own and leaves the nominal instances at zero. The draws follow from
-# the seed and from every instance placed before them, so one kit gets the
-# same draws at every condition. A kit without a switch here gets no sweep,
-# and the sizing stage then stops at eq. 32 and 36.
+# The mismatch sweep repeats each translinear candidate with the model's
+# mismatch term switched on, in the deck and model load of the nominal
+# sweeps. The characterisation loads the kit's mismatch sections, whose
+# models draw the term by AGAUSS as each instance is expanded. A switch of
+# kind parameter is a global parameter, which a wrapper sets in its own
+# scope, so that every instance of the wrapper gets a draw of its own and
+# the nominal instances keep zero. A switch of kind instance is an instance
+# parameter, set to 0 on every nominal and junction instance and to 1 on
+# the repeated ones. Its AGAUSS then has zero sigma and returns the nominal
+# value without taking a number from the generator. The draws follow from
+# the seed and from the repeated instances placed before them, so one kit
+# gets the same draws at every condition.
 namespace eval ::apart::characterise {
     variable mismatch_count 40
     variable mismatch_seed 1729
-    variable mismatch_switches {sky130 MC_MM_SWITCH}
 }
 
 proc ::apart::characterise::MismatchFile {name} {
@@ -620,13 +625,19 @@ proc ::apart::characterise::MismatchWrapper {model} {
     return mismatch_$model
 }
 
-# one record per repeated instance, none for a kit without a switch
+# the instance parameter that keeps a nominal instance at the nominal
+# model, empty for a switch of kind parameter
+proc ::apart::characterise::MismatchOff {kit} {
+    lassign [dict get $kit models mismatch switch] kind parameter
+    if {$kind eq "instance"} {
+        return " $parameter=0"
+    }
+    return ""
+}
+
+# one record per repeated instance
 proc ::apart::characterise::MismatchPlan {kit records} {
     variable mismatch_count
-    variable mismatch_switches
-    if {![dict exists $mismatch_switches [dict get $kit name]]} {
-        return {}
-    }
     set plan {}
     set number 0
     foreach record $records {
@@ -649,28 +660,34 @@ proc ::apart::characterise::MismatchCurrents {kit records} {
 
 proc ::apart::characterise::MismatchInstances {kit records} {
     variable mismatch_seed
-    variable mismatch_switches
     set plan [MismatchPlan $kit $records]
     if {![llength $plan]} {
         return {}
     }
     set model [dict get $kit devices translinear]
-    set wrapper [MismatchWrapper $model]
+    lassign [dict get $kit models mismatch switch] kind parameter
     set lines {}
     lappend lines ".option seed=$mismatch_seed"
-    lappend lines ".subckt $wrapper d g s b w=1 l=1"
-    lappend lines ".param [dict get $mismatch_switches [dict get $kit name]]=1"
-    lappend lines "xmodel d g s b $model w={w} l={l}"
-    lappend lines ".ends $wrapper"
+    if {$kind eq "parameter"} {
+        set cell [MismatchWrapper $model]
+        set on ""
+        lappend lines ".subckt $cell d g s b w=1 l=1"
+        lappend lines ".param $parameter=1"
+        lappend lines "xmodel d g s b $model w={w} l={l}"
+        lappend lines ".ends $cell"
+    } else {
+        set cell $model
+        set on " $parameter=1"
+    }
     foreach record $plan {
         set instance [dict get $record instance]
         set meter [dict get $record meter]
-        set size "w=[dict get $record w] l=[dict get $record l]"
+        set size "w=[::apart::kit::length $kit [dict get $record w]] l=[::apart::kit::length $kit [dict get $record l]]$on"
         if {[dict get $record type] eq "p"} {
-            lappend lines "$instance d_$instance gate_p vdd vdd $wrapper $size"
+            lappend lines "$instance d_$instance gate_p vdd vdd $cell $size"
             lappend lines "$meter d_$instance drain_p 0"
         } else {
-            lappend lines "$instance d_$instance gate_n 0 0 $wrapper $size"
+            lappend lines "$instance d_$instance gate_n 0 0 $cell $size"
             lappend lines "$meter drain_n d_$instance 0"
         }
     }
