@@ -333,6 +333,147 @@ namespace eval ::apart::test::mismatch {
         }
     } -result {ok ok ok}
 
+    # The SG13G2 kit at tt with the sizing's translinear geometry and one
+    # geometry per other role. Its models draw the mismatch term in
+    # separate library sections, switched per instance by mm_ok.
+    variable ihp [::apart::kit::read [file join $root kits sg13g2.tcl]]
+    dict set ihp corners [dict create tt [dict get $ihp corners tt]]
+    dict set ihp crossings {}
+    dict set ihp candidates {
+        translinear {{8 0.25}}
+        tcascode {{24 1}}
+        nmirror {{1 2}}
+        ncascode {{4 0.5}}
+        pmirror {{0.42 12}}
+        pcascode {{1 0.5}}
+        follower {{1 0.8}}
+    }
+    variable ihp_model sg13_lv_pmos
+    variable ihp_build [file join $scratch sg13g2]
+    variable ihp_directory [file join $ihp_build char]
+
+    # the tt deck with its control section replaced by an operating point
+    # that prints the threshold shift of the nominal translinear instance
+    # and of every repeated one, run under another name
+    proc ihp_draws {name seed} {
+        variable ihp_directory
+        variable ihp_model
+        set text [lines [file join $ihp_directory tt.sp]]
+        set text [lrange $text 0 [expr {[lsearch $text .control] - 1}]]
+        set text [lmap line $text {string map [list .option\ seed=1729 .option\ seed=$seed] $line}]
+        lappend text .control "set num_threads=1" op "print @n.xdevice1.n$ihp_model\[delvto\]"
+        for {set number 1} {$number <= 40} {incr number} {
+            lappend text "print @n.xmismatch$number.n$ihp_model\[delvto\]"
+        }
+        lappend text .endc .end
+        set deck [file join $ihp_directory $name.sp]
+        write $deck $text
+        set channel [open [::apart::characterise::ngspice $deck]]
+        set output [read $channel]
+        close $channel
+        if {![regexp -line "^@n\\.xdevice1\\.n$ihp_model\\\[delvto\\\] = (\\S+)" $output -> nominal]} {
+            error "no delvto of the nominal instance in $deck"
+        }
+        set draws [lmap {- value} [regexp -all -inline -line {^@n\.xmismatch\d+\.\S+\[delvto\] = (\S+)} $output] {set value}]
+        if {[llength $draws] != 40} {
+            error "[llength $draws] draws in $deck"
+        }
+        list $nominal $draws
+    }
+
+    # ten nominal instances, the followers' three body sweeps among them,
+    # and seven junction twins
+    test mismatch-7.1 {the SG13G2 deck loads the mismatch section and switches mm_ok per instance} -body {
+        set text [lines [::apart::characterise::deck $ihp {tt tt 1.2 27 nominal} $scratch]]
+        set nominal [lsearch -all -inline $text {x[dj]* sg13_lv_*}]
+        list [llength [lsearch -all $text .lib*]] [lindex [lsearch -inline $text .lib*] 2] \
+            [lsearch -inline $text .option\ seed*] [llength [lsearch -all $text .subckt*]] \
+            [llength $nominal] [llength [lsearch -all $nominal {* mm_ok=0}]] \
+            [llength [lsearch -all $text "xmismatch* gate_p vdd vdd $ihp_model w=8e-06 l=2.5e-07 mm_ok=1"]] \
+            [llength [lsearch -all $text {*mm_ok=*}]]
+    } -result [list 1 mos_tt_mismatch .option\ seed=1729 0 17 17 40 57]
+
+    test mismatch-7.2 {a small SG13G2 kit runs through ngspice with the mismatch sweep} -body {
+        set devices [::apart::characterise::run $ihp $ihp_build]
+        set device [dict get $devices tt $ihp_model/8x0.25]
+        list [dict get $device mismatch seed] [dict get $device mismatch count] \
+            [llength [lsort -unique [dict get $device mismatch n]]] \
+            [llength [lsort -unique [dict get $device mismatch i_s]]] \
+            [dict exists $devices tt $ihp_model/24x1 mismatch] \
+            [dict keys [::apart::mismatch::bounds $ihp $devices {translinear {w 8 l 0.25}}]]
+    } -result {1729 40 40 40 0 tt}
+
+    # The same deck with the plain section, without mm_ok and without the
+    # repeated instances, compared where each device is in weak inversion,
+    # from 10 pA to a tenth of its specific current.
+    test mismatch-7.3 {the mismatch section with mm_ok=0 gives the plain section's currents within 1e-6} -body {
+        set text [lines [file join $ihp_directory tt.sp]]
+        set text [lsearch -all -inline -not -regexp $text {mismatch\d|^\.option seed}]
+        set text [lmap line $text {
+            string map [list " mos_tt_mismatch" " [dict get $ihp models sections tt]" " mm_ok=0" "" \
+                "wrdata tt_" "wrdata plain_"] $line
+        }]
+        if {[llength [lsearch -all $text *mismatch*]] || [llength [lsearch -all $text *mm_ok*]]} {
+            error "the plain deck keeps a mismatch line"
+        }
+        write [file join $ihp_directory plain.sp] $text
+        ::apart::characterise::ngspice [file join $ihp_directory plain.sp]
+        set devices [::apart::LoadTcl [file join $ihp_build devices.tcl] devices]
+        set records [::apart::characterise::plan $ihp]
+        set compared 0
+        set worst 0.0
+        foreach drain $::apart::characterise::drains {
+            set columns [lmap record $records {::apart::characterise::Current $record}]
+            set with [::apart::wrdata::read [file join $ihp_directory [::apart::characterise::DataFile tt $drain]] $columns]
+            set without [::apart::wrdata::read [file join $ihp_directory [::apart::characterise::DataFile plain $drain]] $columns]
+            foreach record $records column $columns {
+                set top [expr {0.1 * [dict get $devices tt [dict get $record key] i_spec]}]
+                foreach a [dict get $with $column] b [dict get $without $column] {
+                    if {abs($b) >= 10e-12 && abs($b) <= $top} {
+                        incr compared
+                        set worst [expr {max($worst, abs($a / $b - 1.0))}]
+                    }
+                }
+            }
+        }
+        list [expr {$compared > 1000}] [expr {$worst <= 1e-6 ? "ok" : "nominal currents moved by $worst"}]
+    } -result {1 ok}
+
+    # The model card draws delvto with sg13g2_lv_pmos_delvto_mm / sqrt(W L),
+    # W and L in um, which moves ln I_s by delvto/(n U_T). Its draws of
+    # width, length and mobility add to the fitted spread.
+    test mismatch-7.4 {Delta I_s/I_s within 30 % of the card's threshold coefficient} -body {
+        set card [file join [file dirname [dict get $ihp models library]] sg13g2_moslv_mismatch.lib]
+        set channel [open $card]
+        set text [read $channel]
+        close $channel
+        if {![regexp -line {^\.param\s+sg13g2_lv_pmos_delvto_mm\s*=\s*(\S+)} $text -> coefficient]} {
+            error "$card has no sg13g2_lv_pmos_delvto_mm"
+        }
+        set devices [::apart::LoadTcl [file join $ihp_build devices.tcl] devices]
+        set device [dict get $devices tt $ihp_model/8x0.25]
+        set deltas [::apart::mismatch::deltas $device]
+        set expected [expr {$coefficient / sqrt(8 * 0.25) / ([dict get $device n] * [dict get $device ut])}]
+        set ratio [expr {[dict get $deltas relative_i_s] / $expected}]
+        expr {abs($ratio - 1.0) < 0.3 ? "ok" : "Delta I_s/I_s [dict get $deltas relative_i_s] against $expected"}
+    } -result ok
+
+    test mismatch-7.5 {each repeated instance draws its own threshold, the same again under one seed and other ones under another} -body {
+        lassign [ihp_draws seed1729 1729] nominal first
+        lassign [ihp_draws again1729 1729] - again
+        lassign [ihp_draws seed1730 1730] - other
+        set common [llength [lmap value $first {expr {$value in $other ? $value : [continue]}}]]
+        list [expr {$nominal == 0}] [llength [lsort -unique -real $first]] \
+            [expr {$first eq $again}] $common
+    } -result {1 40 1 0}
+
+    # The card's coefficient over sqrt(W L) is 1.556 mV at 8/0.25 um.
+    test mismatch-7.6 {the drawn thresholds scatter within 30 % of the card's coefficient} -body {
+        lassign [ihp_draws seed1729 1729] - draws
+        set spread [::apart::mismatch::spread $draws]
+        expr {abs($spread / (0.0022 / sqrt(2.0)) - 1.0) < 0.3 ? "ok" : "draws $spread V"}
+    } -result ok
+
     file delete -force $scratch
     cleanupTests
 }
