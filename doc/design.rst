@@ -255,7 +255,7 @@ The prediction is twice the schematic's settling at tt, and the test predict-3.1
 Mismatch bounds
 ---------------
 
-The characterisation deck of each condition repeats every translinear candidate 40 times inside a wrapper subcircuit that sets MC_MM_SWITCH to 1 in its own scope. Each repeated instance then takes its own AGAUSS draw of the model's threshold term, sw_mm_vth0 / sqrt(W L) with sw_mm_vth0 = 5.856 mV for pfet_01v8, and the nominal instances keep the term at zero. The deck sets ``.option seed=1729``, so the draws are fixed and are the same at every condition. Each instance is fitted over the nominal device's current range in the same way as the nominal device, and Delta n and Delta I_s/I_s are the standard deviations of the fitted n and ln I_s over the 40 instances.
+The kit's models entry names the library sections that carry the mismatch term and the switch that turns it on, and the characterisation loads those sections. On SKY130 they are the process sections themselves. The characterisation deck of each condition repeats every translinear candidate 40 times inside a wrapper subcircuit that sets MC_MM_SWITCH to 1 in its own scope. Each repeated instance then takes its own AGAUSS draw of the model's threshold term, sw_mm_vth0 / sqrt(W L) with sw_mm_vth0 = 5.856 mV for pfet_01v8, and the nominal instances keep the term at zero. The deck sets ``.option seed=1729``, so the draws are fixed and are the same at every condition. Each instance is fitted over the nominal device's current range in the same way as the nominal device, and Delta n and Delta I_s/I_s are the standard deviations of the fitted n and ln I_s over the 40 instances.
 
 The sizing stage evaluates eq. 32 and 36 of the calculator paper at tt, ss and ff for the chosen translinear geometry and prints them with their inputs. They are printed and not asserted.
 
@@ -309,6 +309,38 @@ Both equations stack the largest current ratio I_H^2/I_L with one sign in every 
      - 4746 nA
 
 The figures come from a characterisation of all sixteen conditions with this revision of lib/apart/characterise.tcl, evaluated by lib/apart/mismatch.tcl for the translinear geometry of the committed sizing, 8/0.25 um. The sizing report was not rebuilt with them.
+
+The SG13G2 models keep the mismatch term in separate sections of cornerMOSlv.lib (mos_tt_mismatch and the like). Their subcircuits draw the threshold, mobility, width and length of each instance by AGAUSS while its parameter mm_ok is 1, which is the default. The kit therefore names these sections with a switch of kind instance, and the characterisation places every nominal and junction instance with mm_ok=0 and the 40 repeated instances of each candidate with mm_ok=1, without a wrapper. At mm_ok=0 the draw has zero sigma, and the nominal currents equal those of the plain section over the weak-inversion range. The test mismatch-7.3 found no difference at any of its 3063 points at tt, against an allowance of 1e-6. Each repeated instance draws its own threshold, and the draws repeat under the seed and change with it (test mismatch-7.5). The threshold term alone predicts Delta I_s/I_s as sg13g2_lv_pmos_delvto_mm / sqrt(W L) / (n U_T), with the coefficient at 2.2 mV, and the table gives that figure beside the fitted one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 8/0.25 um, SG13G2
+     - tt
+     - ss
+     - ff
+   * - Delta n, of n
+     - 0.00109 of 1.3178
+     - 0.000904 of 1.2845
+     - 0.00132 of 1.3566
+   * - Delta I_s/I_s
+     - 0.0443
+     - 0.0577
+     - 0.0366
+   * - Delta I_s/I_s from the threshold term
+     - 0.0456
+     - 0.0603
+     - 0.0372
+   * - eq. 32
+     - 176 nA
+     - 269 nA
+     - 104 nA
+   * - eq. 36
+     - 3227 nA
+     - 4208 nA
+     - 2671 nA
+
+These figures come from ``bin/apart kits/sg13g2.tcl`` at commit 7380209, which characterised all sixteen conditions and stopped at the follower choice, evaluated by lib/apart/mismatch.tcl with K = 9, I_L = 100 nA and I_H = 300 nA. There is no SG13G2 sizing report. At L = 0.13 um the fitted Delta I_s/I_s exceeds the threshold term by up to a factor of two (0.0842 against 0.0414 at ff). Which of the drawn terms adds the excess was not measured.
 
 Results
 -------
