@@ -2,7 +2,7 @@ KIT ?= kits/sky130.tcl
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZED = build/sky130/sizing.tcl
 
-.PHONY: all test sqdiv_sky130 signoff clean
+.PHONY: all test sqdiv_sky130 sqdiv_sg13g2 signoff clean
 
 all: $(SIZED)
 
@@ -18,6 +18,13 @@ build/layout/sqdiv.mag: $(SIZED) layout/sky130/sqdiv.tcl
 	test -s build/layout/sqdiv.mag
 
 sqdiv_sky130: build/layout/sqdiv.mag
+
+# SG13G2 is sized and simulated on the schematic; its layout belongs to the
+# next release
+sqdiv_sg13g2: build/sg13g2/sizing.tcl
+
+build/sg13g2/sizing.tcl: kits/sg13g2.tcl bin/apart $(wildcard lib/apart/*.tcl)
+	bin/apart kits/sg13g2.tcl
 
 signoff: sqdiv_sky130
 	signoff run signoff/sqdiv_sky130.toml
