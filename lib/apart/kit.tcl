@@ -10,6 +10,11 @@ namespace eval ::apart::kit {
     }
     variable roles {translinear tcascode nmirror ncascode pmirror pcascode follower capacitor resistor}
     variable transistor_roles {translinear tcascode nmirror ncascode pmirror pcascode follower}
+
+    # A kit may name a PMOS follower for the forced nodes, in its devices
+    # and its candidates alike. The follower role then serves only the top
+    # of the cross-term diode.
+    variable optional_roles {pfollower}
     variable passives {nominal high low}
 
     # Model families the characterisation knows: the letter ngspice puts
@@ -153,6 +158,12 @@ proc ::apart::kit::area {kit value} {
         return $value
     }
     format %.7g [expr {$value * $scale * $scale}]
+}
+
+# The role of the forced nodes' followers: a PMOS follower where the kit
+# names one, the NMOS follower otherwise.
+proc ::apart::kit::follower_role {kit} {
+    expr {[dict exists $kit devices pfollower] ? "pfollower" : "follower"}
 }
 
 proc ::apart::kit::conditions {kit} {
@@ -359,15 +370,18 @@ proc ::apart::kit::CheckConditions {key conditions kit processes taken} {
 
 proc ::apart::kit::CheckDevices {devices} {
     variable roles
+    variable optional_roles
     if {![IsDictionary $devices]} {
         Fail devices "not a dictionary of role to model"
     }
     foreach role [dict keys $devices] {
-        if {$role ni $roles} {
+        if {$role ni $roles && $role ni $optional_roles} {
             Fail devices "unknown role $role"
         }
     }
-    foreach role $roles {
+    foreach role [concat $roles [lmap role $optional_roles {
+        expr {[dict exists $devices $role] ? $role : [continue]}
+    }]] {
         if {![dict exists $devices $role]} {
             Fail devices "missing role $role"
         }
@@ -380,16 +394,24 @@ proc ::apart::kit::CheckDevices {devices} {
 
 proc ::apart::kit::CheckCandidates {candidates devices} {
     variable transistor_roles
+    variable optional_roles
     variable width_limit
     if {![IsDictionary $candidates]} {
         Fail candidates "not a dictionary of role to geometries"
     }
     foreach role [dict keys $candidates] {
-        if {$role ni $transistor_roles} {
+        if {$role ni $transistor_roles && $role ni $optional_roles} {
             Fail candidates "unknown role $role"
         }
     }
-    foreach role $transistor_roles {
+    foreach role $optional_roles {
+        if {[dict exists $candidates $role] != [dict exists $devices $role]} {
+            Fail candidates "role $role must be given in both devices and candidates or in neither"
+        }
+    }
+    foreach role [concat $transistor_roles [lmap role $optional_roles {
+        expr {[dict exists $devices $role] ? $role : [continue]}
+    }]] {
         if {![dict exists $candidates $role] || [llength [dict get $candidates $role]] == 0} {
             Fail candidates "missing role $role"
         }
