@@ -144,6 +144,24 @@ namespace eval ::apart::test::simulate {
         ::apart::simulate::Broken [join $lines \n] P sqdiv_p
     } -returnCodes error -result {loop P has no follower and bias to break in the netlist}
 
+    # The SG13G2 unit holds each node with a PMOS follower whose bulk is
+    # the node, and with PMOS sources from vbl.
+    test simulate-3.4 {breaking a PMOS loop moves its follower's source and bulk and its sources' drains} -body {
+        set sg13g2 [::apart::kit::read [file join $root kits sg13g2.tcl]]
+        set cell [::apart::netlist::subckt [::apart::unit::geometry $sg13g2 $design] 1e-6]
+        set after [split [::apart::simulate::Broken $cell P sqdiv_p] \n]
+        set sources [lsearch -all -inline -regexp [split $cell \n] {^XMBP(_\d+)? }]
+        set moved [lsearch -all -inline -regexp $after {^XMBP(_\d+)? bufferp vbl vdd vdd sg13_lv_pmos }]
+        list [lrange [lsearch -inline $after {XMFP *}] 0 5] [expr {[llength $sources] > 1 && [llength $moved] == [llength $sources]}] \
+            [llength [lsearch -all -regexp $after {^XM[FB]P(_\d+)? .* vp }]] [lrange $after end-2 end]
+    } -result {{XMFP vss yp bufferp bufferp sg13_lv_pmos} 1 0 {{vprobe bufferp vp dc 0 ac 0} {iprobe 0 bufferp dc 0 ac 0} {.ends sqdiv_p}}}
+
+    test simulate-3.5 {a PMOS follower that drives another net fails} -body {
+        set sg13g2 [::apart::kit::read [file join $root kits sg13g2.tcl]]
+        set cell [::apart::netlist::subckt [::apart::unit::geometry $sg13g2 $design] 1e-6]
+        ::apart::simulate::Broken [string map {"XMFP vss yp vp vp " "XMFP vss yp vq vp "} $cell] P sqdiv_p
+    } -returnCodes error -match glob -result {the buffer of loop P does not drive vp in "XMFP vss yp vq vp *"}
+
     # A toy of one loop in the unit's place. The follower drives v_P through
     # its own resistance, the bias sink and the load, a transconductor
     # integrates on C1, and a buffered RC returns to the follower's input,

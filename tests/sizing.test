@@ -208,7 +208,7 @@ namespace eval ::apart::test::sizing {
         }
         list 0.6 $points
     }
-    variable follower [dict create model synthetic sweep [exponential 0.10] \
+    variable follower [dict create model synthetic type n sweep [exponential 0.10] \
         body [dict create 0.3 [exponential 0.16] 0.6 [exponential 0.25] 0.9 [exponential 0.37]]]
 
     proc follower_offset {source} {
@@ -274,8 +274,8 @@ namespace eval ::apart::test::sizing {
     }
 
     test sizing-6.5 {the stop names the failed trial of most follower room, in either order} -body {
-        set near [trial 8 3 0.09 -0.16 {P sf_hot_low input_top_v {8 0.8}}]
-        set far [trial 10 1 0.08 -0.31 {N ss input_top_v {1 0.8}}]
+        set near [trial 8 3 0.09 -0.16 {{follower P (8/0.8)} sf_hot_low input_top_v}]
+        set far [trial 10 1 0.08 -0.31 {{follower N (1/0.8)} ss input_top_v}]
         set barred [trial 4 1 0.12 0.05 {}]
         list [::apart::sizing::Nearest [list $near $far $barred] 0.1] \
             [string equal [::apart::sizing::Nearest [list $barred $far $near] 0.1] [::apart::sizing::Nearest [list $near $far $barred] 0.1]]
@@ -284,6 +284,163 @@ namespace eval ::apart::test::sizing {
     test sizing-6.6 {with no trial in weak inversion the stop names the least inversion} -body {
         ::apart::sizing::Nearest [list [trial 4 1 0.14 0.05 {}] [trial 8 2 0.12 0.02 {}]] 0.1
     } -result {the nearest, W/L 8/0.25 with I_c 2/8, has translinear inversion 0.120 against 0.1}
+
+    # A PMOS follower in its own n-well, with a V_SG 0.2 V above the
+    # exponential of the NMOS one, the same at every source voltage.
+    variable pfollower [dict create model synthetic_p type p sweep [exponential 0.20]]
+
+    proc drive_offset {device current} {
+        expr {[::apart::sizing::follower_vgs $device $current 0.0] - 1.3 * [::apart::fit::thermal_voltage 27] * log($current / 1e-12)}
+    }
+
+    test sizing-13.1 {a PMOS follower's V_SG is that of its plain sweep at any source voltage} -body {
+        set base [expr {1.3 * [::apart::fit::thermal_voltage 27] * log(100e-9 / 1e-12)}]
+        lmap source {0.3 0.9 1.2} {
+            format %.4f [expr {[::apart::sizing::follower_vgs $pfollower 100e-9 $source] - $base}]
+        }
+    } -result {0.2000 0.2000 0.2000}
+
+    test sizing-13.2 {the gate sits one V_GS above an NMOS follower's node and one V_SG below a PMOS one's} -body {
+        set base [expr {1.3 * [::apart::fit::thermal_voltage 27] * log(100e-9 / 1e-12)}]
+        list [format %.4f [expr {[::apart::sizing::follower_gate $follower 100e-9 0.6] - $base}]] \
+            [format %.4f [expr {[::apart::sizing::follower_gate $pfollower 100e-9 0.9] + $base}]]
+    } -result {0.8500 0.7000}
+
+    test sizing-13.3 {a follower without a type or with a garbled one fails} -body {
+        list [catch {::apart::sizing::follower_vgs [dict remove $pfollower type] 100e-9 0.9} first] $first \
+            [catch {::apart::sizing::follower_vgs [dict replace $pfollower type q] 100e-9 0.9} second] $second
+    } -result {1 {follower synthetic_p has no type n or p} 1 {follower synthetic_p has no type n or p}}
+
+    test sizing-13.4 {an NMOS follower sources its bias less the loading and a PMOS one sinks both, either sign} -body {
+        lmap device [list $follower $pfollower] {
+            lmap load {30e-9 -30e-9} {
+                format %.1f [expr {[::apart::sizing::follower_current $device 100e-9 $load] * 1e9}]
+            }
+        }
+    } -result {{70.0 130.0} {130.0 70.0}}
+
+    test sizing-13.5 {the follower current is held at a tenth of the bias, just inside and just past, both polarities} -body {
+        lmap device [list $follower $pfollower] sign {1.0 -1.0} {
+            lmap load {89.9e-9 90.1e-9} {
+                format %.2f [expr {[::apart::sizing::follower_current $device 100e-9 [expr {$sign * $load}]] * 1e9}]
+            }
+        }
+    } -result {{10.10 10.00} {10.10 10.00}}
+
+    # A kit of one condition with a PMOS follower role, the synthetic
+    # device as its only candidate, and a prediction of the given nodes.
+    proc pkit {names} {
+        set kit [conditions_kit $names]
+        dict set kit devices {follower synthetic pfollower synthetic_p}
+        dict set kit candidates {pfollower {{1 1}}}
+        return $kit
+    }
+
+    proc pdevices {names} {
+        variable pfollower
+        set devices {}
+        foreach name $names {
+            dict set devices $name synthetic_p/1x1 $pfollower
+        }
+        return $devices
+    }
+
+    proc prediction {nodes} {
+        set result {}
+        dict for {name list} $nodes {
+            set points {}
+            set index 0
+            foreach entry $list {
+                dict set points [list $index 0 0] [dict create nodes $entry]
+                incr index
+            }
+            dict set result $name points $points
+        }
+        return $result
+    }
+
+    variable pdesign {ibias 50e-9 resistance 1e6 loops {P {bias 2} N {bias 2} D {bias 2}}}
+
+    test sizing-13.6 {a PMOS follower's input range takes its V_SG at the bias and the loading, by hand} -body {
+        # At the first point the gate networks push 50 nA into V_P, which
+        # the follower sinks with its 100 nA of bias. The second point
+        # loads no node.
+        set nodes [dict create tt [list {vd 0.9 vp 0.8 vn 0.8} {vd 0.85 vp 0.85 vn 0.85}]]
+        set range [::apart::sizing::FollowerRange [pkit tt] [pdevices tt] $pdesign [prediction $nodes] P {1 1}]
+        set ut [::apart::fit::thermal_voltage 27]
+        set hand_low [expr {0.8 - 0.2 - 1.3 * $ut * log(150e-9 / 1e-12)}]
+        set hand_high [expr {0.85 - 0.2 - 1.3 * $ut * log(100e-9 / 1e-12)}]
+        lassign [dict get $range tt] low high
+        list [expr {abs($low - $hand_low) < 1e-5}] [expr {abs($high - $hand_high) < 1e-5}] \
+            [format %.3f $low] [format %.3f $high]
+    } -result {1 1 0.199 0.263}
+
+    test sizing-13.7 {a PMOS follower's input against 4 U_T at the low end, just inside and just past} -body {
+        set limit [expr {4.0 * [::apart::fit::thermal_voltage 27]}]
+        set drive [::apart::sizing::follower_vgs $pfollower 100e-9 0.0]
+        lmap shift {0.001 -0.001} {
+            set node [expr {$limit + $drive + $shift}]
+            set nodes [dict create tt [list [dict create vd $node vp $node vn $node]]]
+            set range [::apart::sizing::FollowerRange [pkit tt] [pdevices tt] $pdesign [prediction $nodes] P {1 1}]
+            set room [::apart::sizing::FollowerRoom [pkit tt] $range]
+            list [format %.4f [lindex $room 0]] [lindex $room 2]
+        }
+    } -result {{0.0010 input_low_v} {-0.0010 input_low_v}}
+
+    test sizing-13.8 {a node 4 U_T below vdd, just inside and just past} -body {
+        set limit [expr {4.0 * [::apart::fit::thermal_voltage 27]}]
+        lmap shift {-0.001 0.001} {
+            set node [expr {1.2 - $limit + $shift}]
+            set nodes [dict create tt [list {vd 0.8 vp 0.9 vn 0.9} [dict create vd 0.8 vp $node vn 0.9]]]
+            set room [::apart::sizing::NodeRoom [pkit tt] [prediction $nodes] P]
+            list [format %.4f [lindex $room 0]] [lindex $room 1]
+        }
+    } -result {{0.0010 tt} {-0.0010 tt}}
+
+    test sizing-13.9 {the least node room of two conditions in either order} -body {
+        # 0.2 V below vdd at tt against 4 U_T there, 0.12 V at ss against 4 U_T at -40 C
+        set nodes [dict create tt [list {vd 0.8 vp 1.0 vn 0.9}] ss [list {vd 0.8 vp 0.98 vn 0.9}]]
+        lmap order {{tt ss} {ss tt}} {
+            set room [::apart::sizing::NodeRoom [pkit $order] [prediction $nodes] P]
+            list [format %.4f [lindex $room 0]] [lindex $room 1]
+        }
+    } -result {{0.0396 ss} {0.0396 ss}}
+
+    test sizing-13.10 {a prediction without a node fails} -body {
+        ::apart::sizing::NodeRoom [pkit tt] [prediction [dict create tt [list {vd 0.8 vn 0.9}]]] P
+    } -returnCodes error -match glob -result {key "vp" not known in dictionary}
+
+    test sizing-13.11 {the stop names the source of a node that lacks room} -body {
+        ::apart::sizing::Nearest [list [trial 8 3 0.09 -0.061 {MBP ff node_top_v}]] 0.1
+    } -result {the nearest, W/L 8/0.25 with I_c 3/8, leaves MBP 0.061 V short of 4 U_T at ff, figure node_top_v}
+
+    test sizing-13.12 {followers as the messages name them on each kit} -body {
+        list [::apart::sizing::FollowerName [pkit tt] P {4 0.5}] [::apart::sizing::FollowerName $kit N {8 0.8}]
+    } -result {{PMOS follower P (4/0.5)} {follower N (8/0.8)}}
+
+    test sizing-13.13 {the starting gate of a PMOS follower lies one V_SG at its bias below the node} -body {
+        set placed [dict merge $pdesign {loops {P {bias 2 follower {w 1 l 1}} N {bias 2 follower {w 1 l 1}} D {bias 2 follower {w 1 l 1}}}}]
+        set predicted [dict create tt [dict create points [dict create {300e-9 100e-9 600e-9} \
+            [dict create nodes {vd 0.85 vp 0.9 vn 0.95}]]]]
+        set nodesets [::apart::sizing::Nodesets [pkit tt] [pdevices tt] $placed $predicted tt {300e-9 100e-9 600e-9 0.4}]
+        set drive [::apart::sizing::follower_vgs $pfollower 100e-9 0.0]
+        lmap node {p n d} {
+            format %.4f [expr {[dict get $nodesets v$node] - [dict get $nodesets y$node] - $drive}]
+        }
+    } -result {0.0000 0.0000 0.0000}
+
+    test sizing-13.14 {the forced loops of each kit take the follower and bias of its polarity} -body {
+        set sg13g2 [::apart::kit::read [file join $root kits sg13g2.tcl]]
+        lmap chosen [list $kit $sg13g2] {
+            set records [dict get [::apart::unit::geometry $chosen $design] devices]
+            set placed [lsearch -inline -index 0 $records MFP]
+            set sources [lsearch -all -inline -index 0 $records MBP]
+            list [::apart::kit::follower_role $chosen] [lrange $placed 1 2] [lrange [lindex $sources 0] 1 3] \
+                [expr {[llength $sources] == [dict get $design loops P bias]}]
+        }
+    } -result [list \
+        [list follower {sky130_fd_pr__nfet_03v3_nvt {vdd yp vp vss}} [list sky130_fd_pr__nfet_01v8 {vp ibias vss vss} [dict get $design static bottom]] 1] \
+        [list pfollower {sg13_lv_pmos {vss yp vp vp}} [list sg13_lv_pmos {vp vbl vdd vdd} [dict get $design load]] 1]]
 
     # The next side of loop P from its last two trials, given as side and
     # margin from the target. N and D repeat a side and take no step.

@@ -220,7 +220,9 @@ proc ::apart::simulate::Nodesets {instance nodesets} {
     list ".nodeset [join $cards]"
 }
 
-# the cell with the buffer output of one loop on its own net and the probe
+# The cell with the buffer output of one loop on its own net and the
+# probe. The follower's source and the bias's drain move to that net, and
+# so does the bulk of a PMOS follower, which sits at its source.
 proc ::apart::simulate::Broken {netlist loop cell} {
     set low [string tolower $loop]
     set edited {}
@@ -232,7 +234,11 @@ proc ::apart::simulate::Broken {netlist loop cell} {
             if {[lindex $words $net] ne "v$low"} {
                 return -code error "the buffer of loop $loop does not drive v$low in \"$line\""
             }
-            lset words $net buffer$low
+            foreach index {1 2 3 4} {
+                if {[lindex $words $index] eq "v$low"} {
+                    lset words $index buffer$low
+                }
+            }
             set line [join $words]
             incr moved
         } elseif {[string match ".ends*" $line]} {

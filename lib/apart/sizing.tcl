@@ -338,9 +338,17 @@ proc ::apart::sizing::full_scale_error {points full} {
     return $largest
 }
 
-# gate drive of the follower with its source above the bulk, interpolated
-# between the characterised body sweeps and extended along the last pair
+# Gate drive of the follower. An NMOS follower has its source above the
+# bulk, and its V_GS is interpolated between the characterised body sweeps
+# and extended along the last pair. A PMOS follower has its bulk at its
+# source, and its V_SG is that of the plain sweep at any source voltage.
 proc ::apart::sizing::follower_vgs {follower current source} {
+    if {![dict exists $follower type] || [dict get $follower type] ni {n p}} {
+        return -code error "follower [dict get $follower model] has no type n or p"
+    }
+    if {[dict get $follower type] eq "p"} {
+        return [::apart::fit::vgs_at $follower $current 0.6]
+    }
     set bodies [lsort -real [concat 0 [dict keys [dict get $follower body]]]]
     set drives {}
     foreach body $bodies {
@@ -353,6 +361,21 @@ proc ::apart::sizing::follower_vgs {follower current source} {
     lassign [lrange $bodies $index $index+1] b1 b2
     lassign [lrange $drives $index $index+1] v1 v2
     expr {$v1 + ($v2 - $v1) * ($source - $b1) / ($b2 - $b1)}
+}
+
+# the follower's gate voltage with its source at the node
+proc ::apart::sizing::follower_gate {follower current source} {
+    set drive [follower_vgs $follower $current $source]
+    expr {[dict get $follower type] eq "p" ? $source - $drive : $source + $drive}
+}
+
+# The follower's current, from its bias and the current that the gate
+# networks push into its node. An NMOS follower sources its bias less that
+# current, and a PMOS follower sinks its bias and that current. It is
+# taken as at least a tenth of the bias.
+proc ::apart::sizing::follower_current {follower bias load} {
+    set sign [expr {[dict get $follower type] eq "p" ? 1.0 : -1.0}]
+    expr {max($bias + $sign * $load, 0.1 * $bias)}
 }
 
 # loading current that the gate networks push into each node; every
@@ -511,16 +534,15 @@ proc ::apart::sizing::FollowerRange {kit devices design prediction loop geometry
     foreach condition [::apart::kit::conditions $kit] {
         set cond [Condition $condition]
         set name [dict get $cond name]
-        set follower [device $devices $name $kit follower $geometry]
+        set follower [device $devices $name $kit [::apart::kit::follower_role $kit] $geometry]
         set bias [expr {[dict get $design loops $loop bias] * [dict get $design ibias]}]
         set low Inf
         set high -Inf
         dict for {point core} [dict get $prediction $name points] {
             set nodes [dict get $core nodes]
             set load [dict get [loading $nodes [dict get $design resistance]] $node]
-            set current [expr {max($bias - $load, 0.1 * $bias)}]
-            set source [dict get $nodes $node]
-            set input [expr {$source + [follower_vgs $follower $current $source]}]
+            set current [follower_current $follower $bias $load]
+            set input [follower_gate $follower $current [dict get $nodes $node]]
             set low [expr {min($low, $input)}]
             set high [expr {max($high, $input)}]
         }
@@ -553,6 +575,33 @@ proc ::apart::sizing::FollowerMargin {kit range} {
     lindex [FollowerRoom $kit $range] 0
 }
 
+# The device between vdd and a forced node, the NMOS follower's drain or
+# the PMOS follower's bias source, must keep 4 U_T as well. The node's
+# least room below vdd is given with its condition.
+proc ::apart::sizing::NodeRoom {kit prediction loop} {
+    variable headroom_factor
+    set node v[string tolower $loop]
+    set least {Inf {}}
+    foreach condition [::apart::kit::conditions $kit] {
+        set cond [Condition $condition]
+        set name [dict get $cond name]
+        set limit [expr {$headroom_factor * [::apart::fit::thermal_voltage [dict get $cond temp]]}]
+        dict for {point core} [dict get $prediction $name points] {
+            set room [expr {[dict get $cond vdd] - $limit - [dict get $core nodes $node]}]
+            if {$room < [lindex $least 0]} {
+                set least [list $room $name]
+            }
+        }
+    }
+    return $least
+}
+
+# the follower of a loop as the messages name it
+proc ::apart::sizing::FollowerName {kit loop geometry} {
+    set kind [expr {[::apart::kit::follower_role $kit] eq "pfollower" ? "PMOS follower" : "follower"}]
+    return "$kind $loop ([join $geometry /])"
+}
+
 # the failed trial nearest to feasible, with its device, condition and
 # figure: the least follower room among those in weak inversion, or else
 # the least inversion coefficient
@@ -567,9 +616,9 @@ proc ::apart::sizing::Nearest {trials inversion_limit} {
         }
     }
     if {$nearest ne {}} {
-        lassign [dict get $nearest short] loop condition figure geometry
-        return [format "the nearest, W/L %s with I_c %d/8, leaves follower %s (%s) %.3f V short of 4 U_T at %s, figure %s" \
-            [join [dict get $nearest translinear] /] [dict get $nearest standing_units] $loop [join $geometry /] \
+        lassign [dict get $nearest short] device condition figure
+        return [format "the nearest, W/L %s with I_c %d/8, leaves %s %.3f V short of 4 U_T at %s, figure %s" \
+            [join [dict get $nearest translinear] /] [dict get $nearest standing_units] $device \
             [expr {-[dict get $nearest room]}] $condition $figure]
     }
     foreach trial $trials {
@@ -584,10 +633,13 @@ proc ::apart::sizing::Nearest {trials inversion_limit} {
 
 # The choices of the model stage: the translinear geometry and the standing
 # current of least predicted error among those that keep weak inversion and
-# leave a follower room at every condition, then each loop's follower.
+# leave each follower and each node room at every condition, then each
+# loop's follower. The followers are those of the kit's follower role.
 proc ::apart::sizing::Choose {kit devices design} {
     variable inversion_limit
     variable standing_choices
+    set role [::apart::kit::follower_role $kit]
+    set source [expr {$role eq "pfollower" ? "MB" : "MF"}]
     set trials {}
     set best {}
     foreach geometry [dict get $kit candidates translinear] {
@@ -607,7 +659,7 @@ proc ::apart::sizing::Choose {kit devices design} {
             set short {}
             foreach loop {P N D} {
                 set margin {-Inf {} {}}
-                foreach candidate [dict get $kit candidates follower] {
+                foreach candidate [dict get $kit candidates $role] {
                     set range [FollowerRange $kit $devices $trial $prediction $loop $candidate]
                     set found [FollowerRoom $kit $range]
                     if {[lindex $found 0] > [lindex $margin 0]} {
@@ -615,8 +667,13 @@ proc ::apart::sizing::Choose {kit devices design} {
                     }
                 }
                 if {[lindex $margin 0] < $room} {
-                    set room [lindex $margin 0]
-                    set short [concat [list $loop] [lrange $margin 1 end]]
+                    lassign $margin room condition figure candidate
+                    set short [list [FollowerName $kit $loop $candidate] $condition $figure]
+                }
+                lassign [NodeRoom $kit $prediction $loop] least condition
+                if {$least < $room} {
+                    set room $least
+                    set short [list $source$loop $condition node_top_v]
                 }
             }
             set feasible [expr {$inversion <= $inversion_limit && $room >= 0.0}]
@@ -636,7 +693,7 @@ proc ::apart::sizing::Choose {kit devices design} {
     # each loop's follower: the candidate with the most room
     foreach loop {P N D} {
         set chosen {}
-        foreach candidate [dict get $kit candidates follower] {
+        foreach candidate [dict get $kit candidates $role] {
             set range [FollowerRange $kit $devices $design $prediction $loop $candidate]
             set margin [FollowerMargin $kit $range]
             if {$chosen eq {} || $margin > [lindex $chosen 1]} {
@@ -677,7 +734,7 @@ proc ::apart::sizing::Refollow {kit devices design prediction operating points} 
             dict set offsets $name [list [expr {$low - $model_low}] [expr {$high - $model_high}]]
         }
         set best {}
-        foreach candidate [dict get $kit candidates follower] {
+        foreach candidate [dict get $kit candidates [::apart::kit::follower_role $kit]] {
             set range [FollowerRange $kit $devices $design $prediction $loop $candidate]
             dict for {name ends} $range {
                 lassign $ends low high
@@ -932,10 +989,10 @@ proc ::apart::sizing::Nodesets {kit devices design prediction name point} {
     foreach loop {P N D} {
         set low [string tolower $loop]
         set source [dict get $nodes v$low]
-        set follower [device $devices $name $kit follower [dict get $design loops $loop follower]]
+        set follower [device $devices $name $kit [::apart::kit::follower_role $kit] [dict get $design loops $loop follower]]
         set bias [expr {[dict get $design loops $loop bias] * [dict get $design ibias]}]
         dict set result v$low $source
-        dict set result y$low [expr {$source + [follower_vgs $follower $bias $source]}]
+        dict set result y$low [follower_gate $follower $bias $source]
     }
     return $result
 }

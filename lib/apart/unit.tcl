@@ -90,11 +90,14 @@ proc ::apart::unit::geometry {kit design {cell sqdiv}} {
     Composite PDP pref dr xp [dict get $design standing_units] split
     Composite PDN pref dr xn [dict get $design standing_units] split
 
-    # the forced loops: the forced device and its cascode, an NMOS mirror
+    # The forced loops: the forced device and its cascode, an NMOS mirror
     # into x, a common-source second stage with Miller compensation, and a
-    # native follower on the node
+    # follower on the node. A native NMOS follower has its bias sunk by
+    # NMOS units from ibias. A PMOS follower has its bulk at the node and
+    # its bias sourced by PMOS units from vbl.
     set translinear [dict get $design translinear]
     set tcascode [dict get $design tcascode]
+    set role [::apart::kit::follower_role $kit]
     foreach loop {P N D} {
         set low [string tolower $loop]
         set spec [dict get $design loops $loop]
@@ -107,8 +110,13 @@ proc ::apart::unit::geometry {kit design {cell sqdiv}} {
         set side [dict get $spec miller]
         Add CC$loop [dict get $models capacitor] [list r$low x$low] [dict create w $side l $side] miller
         Add RZ$loop [dict get $models resistor] [list r$low y$low vss] [dict create l [dict get $design zero]] miller
-        Add MF$loop [dict get $models follower] [list vdd y$low v$low vss] [dict get $spec follower] follow
-        Add MB$loop [dict get $models nmirror] [list v$low ibias vss vss] [dict get $design static bottom] follow [dict get $spec bias]
+        if {$role eq "pfollower"} {
+            Add MF$loop [dict get $models pfollower] [list vss y$low v$low v$low] [dict get $spec follower] follow
+            Add MB$loop [dict get $models pmirror] [list v$low vbl vdd vdd] [dict get $design load] follow [dict get $spec bias]
+        } else {
+            Add MF$loop [dict get $models follower] [list vdd y$low v$low vss] [dict get $spec follower] follow
+            Add MB$loop [dict get $models nmirror] [list v$low ibias vss vss] [dict get $design static bottom] follow [dict get $spec bias]
+        }
     }
 
     # output devices, two instances each, cascoded by the shared bias
