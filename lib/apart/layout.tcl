@@ -25,6 +25,27 @@ namespace eval apart::layout {
     }
 }
 
+# The writer draws a unit whose every model is in its table, and no unit
+# whose models it does not know at all. A unit with some of each is an
+# error, since its layout would lack devices.
+proc apart::layout::draws {geometry} {
+    variable models
+    set known {}
+    set unknown {}
+    foreach record [dict get $geometry devices] {
+        set model [lindex $record 1]
+        if {[dict exists $models $model]} {
+            lappend known $model
+        } else {
+            lappend unknown $model
+        }
+    }
+    if {[llength $known] && [llength $unknown]} {
+        error "the layout writer draws [lindex $known 0] but not [join [lsort -unique $unknown] {, }]"
+    }
+    expr {[llength $unknown] == 0}
+}
+
 # Each resistor segment and row width gives a drawing, and the one kept has
 # the least signal wire weighted by the square root of its area and by any
 # aspect ratio beyond 1.6. The widths run up to the one that puts all the
