@@ -1,7 +1,9 @@
 # The kit has no native or low-threshold device, so sg13_lv_pmos takes the
 # PMOS roles that SKY130 fills with pfet_01v8_lvt, and sg13_lv_nmos takes
-# the NMOS cascodes of nfet_01v8_lvt and the followers of nfet_03v3_nvt, as
-# the devices of least threshold that the kit has. The DC elements are rhigh
+# the NMOS cascodes of nfet_01v8_lvt and the top of the cross-term diode,
+# as the devices of least threshold that the kit has. An sg13_lv_nmos
+# follower would need its gate above vdd, so the forced nodes have PMOS
+# followers of sg13_lv_pmos, each in its own n-well. The DC elements are rhigh
 # at its default width of 0.5 um, because its sheet resistance is five times
 # that of rppd (1360 against 260 ohm per square at res_typ), so a few
 # megohms take a fifth of the poly. The PSP and resistor models are OSDI
@@ -53,6 +55,7 @@ set kit {
         pmirror sg13_lv_pmos
         pcascode sg13_lv_pmos
         follower sg13_lv_nmos
+        pfollower sg13_lv_pmos
         capacitor cap_cmim
         resistor rhigh
     }
@@ -65,6 +68,7 @@ set kit {
         pmirror {{0.42 8} {0.42 12} {0.42 16} {2 1}}
         pcascode {{1 0.5} {4 0.5}}
         follower {{1 0.8} {2 0.8} {4 0.8} {8 0.8} {1 0.9} {2 0.9} {0.42 0.9}}
+        pfollower {{1 0.5} {2 0.5} {4 0.5} {8 0.5} {1 1} {2 1} {4 1}}
     }
 
     wiring {
