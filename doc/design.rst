@@ -342,6 +342,50 @@ The SG13G2 models keep the mismatch term in separate sections of cornerMOSlv.lib
 
 These figures come from ``bin/apart kits/sg13g2.tcl`` at commit 7380209, which characterised all sixteen conditions and stopped at the follower choice, evaluated by lib/apart/mismatch.tcl with K = 9, I_L = 100 nA and I_H = 300 nA. There is no SG13G2 sizing report. At L = 0.13 um the fitted Delta I_s/I_s exceeds the threshold term by up to a factor of two (0.0842 against 0.0414 at ff). Which of the drawn terms adds the excess was not measured.
 
+The unit on SG13G2
+------------------
+
+kits/sg13g2.tcl targets the same unit on SG13G2 with the locked corners of signoff/sqdiv_sg13g2.limits.toml and the thirteen crossings of SKY130. The tool characterises it with the same decks, after writing the OSDI start-up file of the PSP models into each build folder. The unit is not sized in this release. The sizing stage stops at the choice of translinear device and follower, before any assertion, with this message::
+
+    apart: no translinear candidate and standing current keep I/I_spec <= 0.1 and a follower in range at every condition; the nearest, W/L 8/0.25 with I_c 3/8, leaves MBP 0.062 V short of 4 U_T at ff_low, figure node_top_v
+
+The cause is the headroom of the forced nodes. Each node sits one translinear V_SG below vdd. On SKY130 that is 0.49 to 0.97 V between 100 and 600 nA over the three corners, and a native NMOS follower, whose V_GS is near zero, holds the node from below. SG13G2 has no native or low-threshold NMOS, and an sg13_lv_nmos follower would need its gate 0.17 to 0.23 V above vdd. The kit therefore offers sg13_lv_pmos followers, source at the node and drain at vss, with a PMOS bias source from vbl above the node. At ff with 85 C the translinear V_SG falls to 0.14 V at 100 nA, and the bias source then has less than its 4 U_T of 0.123 V. The unit on SG13G2 needs a node bias that does not stand between the node and vdd, and that is open.
+
+The table compares the two kits from their characterisations, build/sky130/devices.tcl of ``make`` and build/sg13g2/devices.tcl of ``bin/apart kits/sg13g2.tcl``, both at commit 94c7100, for the translinear geometry of 8/0.25 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - SKY130, tt, ss, ff
+     - SG13G2, tt, ss, ff
+   * - translinear device
+     - pfet_01v8
+     - sg13_lv_pmos
+   * - slope factor n
+     - 1.940, 2.355, 1.697
+     - 1.318, 1.284, 1.357
+   * - V_SG at 100 nA
+     - 0.666, 0.875, 0.492 V
+     - 0.260, 0.378, 0.139 V
+   * - V_SG at 600 nA
+     - 0.773, 0.967, 0.602 V
+     - 0.322, 0.425, 0.214 V
+   * - I/I_spec at 600 nA
+     - 0.144, 0.190, 0.117
+     - 0.121, 0.175, 0.089
+   * - MiM density, nominal passives
+     - 2.06 fF/um2 (cap_mim_m3_1)
+     - 1.52 fF/um2 (cap_cmim)
+   * - DC element resistance, nominal passives
+     - 7374 ohm/um (res_xhigh_po_0p35)
+     - 3241 ohm/um (rhigh, 0.5 um wide)
+   * - sizing
+     - every assertion passes (Assertions)
+     - stops at the follower choice, above
+
+Each translinear device carries at most half of these currents, so I/I_spec stays within 0.1 at the sized points. The sizing figures of SG13G2 (currents, capacitors, node times, margins) and its rows do not exist until the unit is sized, and signoff/pending holds its three rows with this reason.
+
 Results
 -------
 
