@@ -345,11 +345,54 @@ These figures come from ``bin/apart kits/sg13g2.tcl`` at commit 7380209, which c
 The unit on SG13G2
 ------------------
 
-kits/sg13g2.tcl targets the same unit on SG13G2 with the locked corners of signoff/sqdiv_sg13g2.limits.toml and the thirteen crossings of SKY130. The tool characterises it with the same decks, after writing the OSDI start-up file of the PSP models into each build folder. The unit is not sized in this release. The sizing stage stops at the choice of translinear device and follower, before any assertion, with this message::
+kits/sg13g2.tcl targets the same unit on SG13G2 with the locked corners of signoff/sqdiv_sg13g2.limits.toml and the thirteen crossings of SKY130. The tool characterises it with the same decks, after writing the OSDI start-up file of the PSP models into each build folder, and sizes it with the same stages. Three parts of the unit differ from SKY130, because the kit has no native or low-threshold device.
 
-    apart: no translinear candidate and standing current keep I/I_spec <= 0.1 and a follower in range at every condition; the nearest, W/L 8/0.25 with I_c 3/8, leaves MBP 0.062 V short of 4 U_T at ff_low, figure node_top_v
+.. list-table::
+   :header-rows: 1
 
-The cause is the headroom of the forced nodes. Each node sits one translinear V_SG below vdd. On SKY130 that is 0.49 to 0.97 V between 100 and 600 nA over the three corners, and a native NMOS follower, whose V_GS is near zero, holds the node from below. SG13G2 has no native or low-threshold NMOS, and an sg13_lv_nmos follower would need its gate 0.17 to 0.23 V above vdd. The kit therefore offers sg13_lv_pmos followers, source at the node and drain at vss, with a PMOS bias source from vbl above the node. At ff with 85 C the translinear V_SG falls to 0.14 V at 100 nA, and the bias source then has less than its 4 U_T of 0.123 V. The unit on SG13G2 needs a node bias that does not stand between the node and vdd, and that is open.
+   * - Part
+     - SKY130
+     - SG13G2
+   * - forced-node buffer
+     - common-source NMOS second stage MS with PMOS load ML, native follower MF, single NMOS sinks MB
+     - PMOS common-source driver MO from vdd, gate on x, composite NMOS sinks MB and MCB, no second stage
+   * - Miller network
+     - from x to the second stage's drain y
+     - from x to the node
+   * - cross-term mirror
+     - 0.42/6 diode MX under a native top MXT, plain output MXO
+     - composite units on both sides, MX and MCX for the diode, MXO and MCXO at the out pin
+   * - cascode bias
+     - 1/5 (chosen)
+     - 0.42/16 (chosen)
+
+Each forced node sits one translinear V_SG below vdd, and at ff with 85 C that is 0.06 V at the smallest term current. An sg13_lv_nmos follower would need its gate 0.17 to 0.23 V above vdd. A PMOS follower with a bias source above the node, the first attempt on this kit, left the source 0.062 V short of its 4 U_T at ff_low, and the sizing stopped at the follower choice. The driver stands between vdd and the node without needing saturation. Its V_SD is the node's room below vdd, and the tool holds that at 2 U_T or more (driver_factor in lib/apart/sizing.tcl), where a weak-inversion device carries 86 % of its saturated current and has an intrinsic gain (exp(V_SD/U_T) - 1)/n near five. The loop-gain runs measure the loops at those points, and the loops' gain margins are taken at the top of the sweep where the phase of the two-pole loop never reaches -180 degrees. The single NMOS sinks of SKY130 carried twice their current at the node's drain voltage on this kit, so the driver's sinks are composite units.
+
+The native-topped cross-term diode holds its bottom device near the middle of the out pin's range. With an sg13_lv_nmos top the bottom sat at 0.05 V and the drain model predicted -7 to -22 nA at an exact match, and composite units on both sides bring that to 0.00 nA. The tool now chooses the cascode bias device as the one of least V_SG among the cascode candidates that keeps every translinear V_SD of the drain model at 4 U_T or more. On SKY130 that is the 1/5 device of the earlier releases. On SG13G2 the 1/5 device left 0.015 to 0.054 V, and 0.42/16 leaves at least 0.017 V above 4 U_T. The drain model's fixed-point steps swung without settling on the short SG13G2 devices (ln I of M2 still moved by 0.04 after its last step), and its cascode sources and currents are now roots found by false position, which move the SKY130 predictions by less than 0.1 pA.
+
+The unit is not signed off on SG13G2 in this release. ``bin/apart kits/sg13g2.tcl`` at this commit sizes every part and runs every check, and it stops at the assertions before it writes cells/sg13g2 and benches/sg13g2. Its message begins::
+
+    apart: sizing assertion failed: MA at tt: saturation_v = 0.04461 against min 0.1035; unit at tt: supply_a = 3.784e-06 against max 3.5e-06; MXO at ss: saturation_v = 0.0329 against min 0.08037
+
+The failed figures of that run fall into three groups.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Devices and conditions
+     - Value against limit
+   * - saturation_v of composite bottoms
+     - MA (node a) at 14 conditions, MXO at ss and the cold sf crossings, MIV at ss_hot
+     - 0.028 to 0.057 V against 4 U_T, 0.080 to 0.124 V
+   * - supply_a
+     - unit, every condition
+     - 3.63 to 4.05 uA against 3.5 uA
+   * - driver_drain_v
+     - MOP at ff and ff_low
+     - 0.052 and 0.056 V against 2 U_T, 0.062 V
+
+The composite units of SKY130 keep their bottoms saturated because the tops are nfet_01v8_lvt. With sg13_lv_nmos on both halves the bottom's V_DS is 0.03 to 0.14 V, found by an operating-point sweep of bottoms 0.42/1, 1/2 and 0.42/2 under tops 2/0.5 to 8/0.13 at 10, 50 and 150 nA over seven conditions, and no pair keeps 4 U_T at every condition. The NMOS units of SG13G2 need separate cascodes on a bias line. The supply is over its row by the drivers' sinks and the split, and the driver's drain at ff is 0.006 to 0.010 V below what the model of the sizing stage predicted. These stay open, and signoff/pending holds the three rows of sqdiv_sg13g2 with this reason.
 
 The table compares the two kits from their characterisations, build/sky130/devices.tcl of ``make`` and build/sg13g2/devices.tcl of ``bin/apart kits/sg13g2.tcl``, both at commit 94c7100, for the translinear geometry of 8/0.25 um.
 
@@ -380,11 +423,60 @@ The table compares the two kits from their characterisations, build/sky130/devic
    * - DC element resistance, nominal passives
      - 7374 ohm/um (res_xhigh_po_0p35)
      - 3241 ohm/um (rhigh, 0.5 um wide)
-   * - sizing
-     - every assertion passes (Assertions)
-     - stops at the follower choice, above
 
-Each translinear device carries at most half of these currents, so I/I_spec stays within 0.1 at the sized points. The sizing figures of SG13G2 (currents, capacitors, node times, margins) and its rows do not exist until the unit is sized, and signoff/pending holds its three rows with this reason.
+Each translinear device carries at most half of these currents, so I/I_spec stays within 0.1 at the sized points. The next table compares the sizing of the two kits. The SKY130 figures come from the sizing report of ``make`` at commit 549d89d, whose choices this commit keeps, and the SG13G2 figures from the sizing report of ``bin/apart kits/sg13g2.tcl`` at this commit, which stops at the assertions above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - SKY130
+     - SG13G2
+   * - translinear device
+     - 8/0.25 um
+     - 7/0.25 um
+   * - standing current
+     - 1/8 of I_D', 12.5 to 37.5 nA
+     - 3/8 of I_D', 37.5 to 112 nA
+   * - gate capacitors
+     - 7.0 um square
+     - 8.9 um square
+   * - DC element
+     - poly, 4.42 MOhm
+     - poly, 1.94 MOhm
+   * - buffers P, N, D
+     - followers 8/0.8, 4/0.8, 0.42/0.9
+     - drivers 1/1, 1/1, 1/1
+   * - buffer bias P, N, D
+     - 0.75, 0.3, 0.2 uA
+     - 0.75, 0.3, 0.2 uA
+   * - Miller capacitors P, N, D
+     - 5.9, 7.0, 8.2 um square
+     - 15.5, 18.9, 22.9 um square
+   * - loops at their largest current, tt
+     - P 0.79 MHz 71.7 deg, N 0.55 MHz 70.0 deg, D 0.80 MHz 71.2 deg
+     - P 0.45 MHz 68.9 deg, N 0.35 MHz 69.1 deg, D 0.34 MHz 72.4 deg
+   * - node times at tt (input u, node a, x3)
+     - 8.3, 70.7, 114 ns
+     - 5.2, 42.9, 17.2 ns
+   * - translinear V_SD at tt
+     - 0.124 to 0.332 V
+     - 0.123 to 0.266 V
+   * - supply at tt, ss, ff
+     - 3.30, 3.21, 3.41 uA
+     - 3.78, 3.63, 4.05 uA
+   * - predicted error with own drains, tt, ss, ff
+     - 4.31, 3.87, 3.34 nA
+     - 2.15, 3.08, 1.40 nA
+   * - predicted settling at tt
+     - 2409 ns
+     - 3985 ns
+   * - eq. 32 and eq. 36 at tt
+     - 353 and 5247 nA
+     - 182 and 3426 nA
+   * - rows
+     - transfer and supply met, settling open (Results)
+     - not simulated, the sizing stops before the netlist is written
 
 Results
 -------

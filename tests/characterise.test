@@ -161,11 +161,11 @@ namespace eval ::apart::test::characterise {
         ::apart::characterise::Collect {tt tt 1.2 27 nominal} $directory [::apart::characterise::plan $small]
     } -returnCodes error -match glob -result {*/tt_drain0p6.txt:401: the last line has no line end*}
 
-    test characterise-1.3 {PMOS followers are placed once each with source and bulk at vdd} -body {
+    test characterise-1.3 {drivers are placed once each with source and bulk at vdd} -body {
         set sg13g2 [::apart::kit::read [file join $root kits sg13g2.tcl]]
         set records [::apart::characterise::plan $sg13g2]
         set placed [lmap record $records {
-            expr {"pfollower" in [dict get $record roles] ? [list [dict get $record key] [dict get $record type] [dict get $record body]] : [continue]}
+            expr {"driver" in [dict get $record roles] ? [list [dict get $record key] [dict get $record type] [dict get $record body]] : [continue]}
         }]
         set deck [lines [::apart::characterise::deck $sg13g2 {tt tt 1.2 27 nominal} $scratch $records]]
         set instance [dict get [lindex $records [lsearch -exact [lmap r $records {dict get $r key}] sg13_lv_pmos/8x0.5]] instance]

@@ -171,29 +171,29 @@ namespace eval ::apart::test::kit {
         ::apart::kit::vector [::apart::kit::read $sg13g2_path] x1.xmp sg13_lv_pmos vds
     } -result {@n.x1.xmp.nsg13_lv_pmos[vds]}
 
-    test kit-10.1 {the forced nodes take a PMOS follower where the kit names one} -body {
-        list [::apart::kit::follower_role [::apart::kit::read $path]] \
-            [::apart::kit::follower_role [::apart::kit::read $sg13g2_path]] \
-            [dict get [variant {dict set kit devices pfollower sky130_fd_pr__pfet_01v8_lvt
-                dict set kit candidates pfollower {{4 0.5}}}] devices pfollower]
-    } -result {follower pfollower sky130_fd_pr__pfet_01v8_lvt}
+    test kit-10.1 {the forced nodes take a PMOS driver where the kit names one} -body {
+        list [::apart::kit::buffer_role [::apart::kit::read $path]] \
+            [::apart::kit::buffer_role [::apart::kit::read $sg13g2_path]] \
+            [dict get [variant {dict set kit devices driver sky130_fd_pr__pfet_01v8_lvt
+                dict set kit candidates driver {{4 0.5}}}] devices driver]
+    } -result {follower driver sky130_fd_pr__pfet_01v8_lvt}
 
-    test kit-10.2 {a PMOS follower in the devices without candidates is refused} -body {
-        variant {dict set kit devices pfollower sky130_fd_pr__pfet_01v8_lvt}
-    } -returnCodes error -match glob -result {*key candidates: role pfollower must be given in both devices and candidates or in neither}
+    test kit-10.2 {a driver in the devices without candidates is refused} -body {
+        variant {dict set kit devices driver sky130_fd_pr__pfet_01v8_lvt}
+    } -returnCodes error -match glob -result {*key candidates: role driver must be given in both devices and candidates or in neither}
 
-    test kit-10.3 {PMOS follower candidates without a device are refused} -body {
-        variant {dict set kit candidates pfollower {{4 0.5}}}
-    } -returnCodes error -match glob -result {*key candidates: role pfollower must be given in both devices and candidates or in neither}
+    test kit-10.3 {driver candidates without a device are refused} -body {
+        variant {dict set kit candidates driver {{4 0.5}}}
+    } -returnCodes error -match glob -result {*key candidates: role driver must be given in both devices and candidates or in neither}
 
-    test kit-10.4 {a garbled PMOS follower geometry is refused} -body {
-        variant {dict unset kit candidates pfollower
-            dict set kit candidates pfollower {{4 0.5} {4}}} sg13g2
-    } -returnCodes error -match glob -result {*key candidates: pfollower geometry {4} is not {w l}}
+    test kit-10.4 {a garbled driver geometry is refused} -body {
+        variant {dict unset kit candidates driver
+            dict set kit candidates driver {{4 0.5} {4}}} sg13g2
+    } -returnCodes error -match glob -result {*key candidates: driver geometry {4} is not {w l}}
 
-    test kit-10.5 {a PMOS follower naming no single model is refused} -body {
-        variant {dict set kit devices pfollower {}} sg13g2
-    } -returnCodes error -match glob -result {*key devices: role pfollower names no single model}
+    test kit-10.5 {a driver naming no single model is refused} -body {
+        variant {dict set kit devices driver {}} sg13g2
+    } -returnCodes error -match glob -result {*key devices: role driver names no single model}
 
     test kit-9.1 {a kit without passives is refused} -body {
         variant {dict unset kit models passives}

@@ -142,25 +142,32 @@ namespace eval ::apart::test::simulate {
     test simulate-3.3 {a loop whose bias is missing fails} -body {
         set lines [lsearch -all -inline -not -regexp [split $cell \n] {^XMBP(_\d+)? }]
         ::apart::simulate::Broken [join $lines \n] P sqdiv_p
-    } -returnCodes error -result {loop P has no follower and bias to break in the netlist}
+    } -returnCodes error -result {loop P has no buffer and bias to break in the netlist}
 
-    # The SG13G2 unit holds each node with a PMOS follower whose bulk is
-    # the node, and with PMOS sources from vbl.
-    test simulate-3.4 {breaking a PMOS loop moves its follower's source and bulk and its sources' drains} -body {
+    # The SG13G2 unit drives each node with a PMOS driver and NMOS sinks,
+    # and its Miller resistor returns from the node.
+    test simulate-3.4 {breaking a driven loop moves the driver's drain, the composite sinks' top drains and the Miller resistor} -body {
         set sg13g2 [::apart::kit::read [file join $root kits sg13g2.tcl]]
-        set cell [::apart::netlist::subckt [::apart::unit::geometry $sg13g2 $design] 1e-6]
-        set after [split [::apart::simulate::Broken $cell P sqdiv_p] \n]
-        set sources [lsearch -all -inline -regexp [split $cell \n] {^XMBP(_\d+)? }]
-        set moved [lsearch -all -inline -regexp $after {^XMBP(_\d+)? bufferp vbl vdd vdd sg13_lv_pmos }]
-        list [lrange [lsearch -inline $after {XMFP *}] 0 5] [expr {[llength $sources] > 1 && [llength $moved] == [llength $sources]}] \
-            [llength [lsearch -all -regexp $after {^XM[FB]P(_\d+)? .* vp }]] [lrange $after end-2 end]
-    } -result {{XMFP vss yp bufferp bufferp sg13_lv_pmos} 1 0 {{vprobe bufferp vp dc 0 ac 0} {iprobe 0 bufferp dc 0 ac 0} {.ends sqdiv_p}}}
+        set driven [::apart::netlist::subckt [::apart::unit::geometry $sg13g2 $design] 1e-6]
+        set after [split [::apart::simulate::Broken $driven P sqdiv_p] \n]
+        set sinks [lsearch -all -inline -regexp [split $driven \n] {^XMCBP(_\d+)? }]
+        set moved [lsearch -all -inline -regexp $after {^XMCBP(_\d+)? bufferp ibias \S+ vss sg13_lv_nmos }]
+        set bottoms [lsearch -all -inline -regexp $after {^XMBP(_\d+)? bpi\d+ ibias vss vss }]
+        list [lrange [lsearch -inline $after {XMOP *}] 0 5] [lrange [lsearch -inline $after {XRZP *}] 0 3] \
+            [expr {[llength $sinks] > 1 && [llength $moved] == [llength $sinks] && [llength $bottoms] == [llength $sinks]}] \
+            [llength [lsearch -all -regexp $after {^X(MOP|MC?BP|RZP)(_\d+)? .* vp }]] [lrange $after end-2 end]
+    } -result {{XMOP bufferp xp vdd vdd sg13_lv_pmos} {XRZP rp bufferp vss} 1 0 {{vprobe bufferp vp dc 0 ac 0} {iprobe 0 bufferp dc 0 ac 0} {.ends sqdiv_p}}}
 
-    test simulate-3.5 {a PMOS follower that drives another net fails} -body {
+    test simulate-3.5 {a driver that drives another net fails} -body {
         set sg13g2 [::apart::kit::read [file join $root kits sg13g2.tcl]]
-        set cell [::apart::netlist::subckt [::apart::unit::geometry $sg13g2 $design] 1e-6]
-        ::apart::simulate::Broken [string map {"XMFP vss yp vp vp " "XMFP vss yp vq vp "} $cell] P sqdiv_p
-    } -returnCodes error -match glob -result {the buffer of loop P does not drive vp in "XMFP vss yp vq vp *"}
+        set driven [::apart::netlist::subckt [::apart::unit::geometry $sg13g2 $design] 1e-6]
+        ::apart::simulate::Broken [string map {"XMOP vp xp " "XMOP vq xp "} $driven] P sqdiv_p
+    } -returnCodes error -match glob -result {the buffer of loop P does not drive vp in "XMOP vq xp *"}
+
+    test simulate-3.6 {the follower's Miller resistor stays on the second stage} -body {
+        set after [split [::apart::simulate::Broken [string trimright $cell] P sqdiv_p] \n]
+        lrange [lsearch -inline $after {XRZP *}] 0 3
+    } -result {XRZP rp yp vss}
 
     # A toy of one loop in the unit's place. The follower drives v_P through
     # its own resistance, the bias sink and the load, a transconductor
@@ -333,6 +340,15 @@ device 1 XMSP 0.29
     test simulate-6.12 {a phase that never reaches -180 degrees fails} -body {
         ::apart::simulate::gain_margin {{1e4 50.0 -90} {1e5 5.0 -170}}
     } -returnCodes error -result {the phase never falls through -180 degrees below 1e5 Hz}
+
+    test simulate-6.14 {a phase short of -180 degrees gives the last margin, just below and just above one} -body {
+        list [lmap value [::apart::simulate::gain_margin {{1e4 50.0 -90} {1e5 0.999 -170}}] {format %.4g $value}] \
+            [catch {::apart::simulate::gain_margin {{1e4 50.0 -90} {1e5 1.001 -170}}} message] $message
+    } -result {{1e+05 0.00869} 1 {the phase never falls through -180 degrees below 1e5 Hz}}
+
+    test simulate-6.15 {a magnitude that rises at the last frequency leaves the margin undecided} -body {
+        ::apart::simulate::gain_margin {{1e4 50.0 -90} {1e5 0.01 -170} {1e6 0.02 -175}}
+    } -returnCodes error -result {the phase never falls through -180 degrees below 1e6 Hz}
 
     test simulate-6.13 {a single row fails the gain margin} -body {
         ::apart::simulate::gain_margin {{1e4 50.0 -190}}

@@ -285,62 +285,72 @@ namespace eval ::apart::test::sizing {
         ::apart::sizing::Nearest [list [trial 4 1 0.14 0.05 {}] [trial 8 2 0.12 0.02 {}]] 0.1
     } -result {the nearest, W/L 8/0.25 with I_c 2/8, has translinear inversion 0.120 against 0.1}
 
-    # A PMOS follower in its own n-well, with a V_SG 0.2 V above the
-    # exponential of the NMOS one, the same at every source voltage.
-    variable pfollower [dict create model synthetic_p type p sweep [exponential 0.20]]
+    test sizing-13.1 {a follower without type n fails} -body {
+        list [catch {::apart::sizing::follower_vgs [dict remove $follower type] 100e-9 0.6} first] $first \
+            [catch {::apart::sizing::follower_vgs [dict replace $follower type p] 100e-9 0.6} second] $second
+    } -result {1 {follower synthetic is not of type n} 1 {follower synthetic is not of type n}}
 
-    proc drive_offset {device current} {
-        expr {[::apart::sizing::follower_vgs $device $current 0.0] - 1.3 * [::apart::fit::thermal_voltage 27] * log($current / 1e-12)}
+    # A PMOS driver whose two drain sweeps carry the weak-inversion drain
+    # factor and no other drain dependence, with a V_SG 0.2 V above the
+    # exponential of the follower.
+    proc driven_sweep {drain} {
+        set ut [::apart::fit::thermal_voltage 27]
+        set points {}
+        for {set index 0} {$index <= 600} {incr index} {
+            set v [expr {$index * 0.002}]
+            lappend points [list $v [expr {1e-12 * exp(($v - 0.2) / (1.3 * $ut)) * (1.0 - exp(-$drain / $ut))}]]
+        }
+        return $points
+    }
+    variable driver [dict create model synthetic_p type p ut [::apart::fit::thermal_voltage 27] \
+        sweep [dict create 0.15 [driven_sweep 0.15] 0.6 [driven_sweep 0.6]]]
+
+    # the driver's V_SG by hand at current I and V_SD
+    proc driver_drive {current room} {
+        set ut [::apart::fit::thermal_voltage 27]
+        expr {0.2 + 1.3 * $ut * log($current / 1e-12 / (1.0 - exp(-$room / $ut)))}
     }
 
-    test sizing-13.1 {a PMOS follower's V_SG is that of its plain sweep at any source voltage} -body {
+    test sizing-13.2 {the gate sits one V_GS above a follower's node and one V_SG below vdd for a driver, by hand} -body {
         set base [expr {1.3 * [::apart::fit::thermal_voltage 27] * log(100e-9 / 1e-12)}]
-        lmap source {0.3 0.9 1.2} {
-            format %.4f [expr {[::apart::sizing::follower_vgs $pfollower 100e-9 $source] - $base}]
-        }
-    } -result {0.2000 0.2000 0.2000}
-
-    test sizing-13.2 {the gate sits one V_GS above an NMOS follower's node and one V_SG below a PMOS one's} -body {
-        set base [expr {1.3 * [::apart::fit::thermal_voltage 27] * log(100e-9 / 1e-12)}]
+        set room [expr {2.0 * [::apart::fit::thermal_voltage 27]}]
+        set gate [::apart::sizing::driver_gate $driver 100e-9 [expr {1.2 - $room}] 1.2]
         list [format %.4f [expr {[::apart::sizing::follower_gate $follower 100e-9 0.6] - $base}]] \
-            [format %.4f [expr {[::apart::sizing::follower_gate $pfollower 100e-9 0.9] + $base}]]
-    } -result {0.8500 0.7000}
+            [expr {abs($gate - (1.2 - [driver_drive 100e-9 $room])) < 2e-4}] \
+            [format %.4f [expr {1.2 - $gate - 0.2 - $base}]]
+    } -result {0.8500 1 0.0049}
 
-    test sizing-13.3 {a follower without a type or with a garbled one fails} -body {
-        list [catch {::apart::sizing::follower_vgs [dict remove $pfollower type] 100e-9 0.9} first] $first \
-            [catch {::apart::sizing::follower_vgs [dict replace $pfollower type q] 100e-9 0.9} second] $second
-    } -result {1 {follower synthetic_p has no type n or p} 1 {follower synthetic_p has no type n or p}}
+    test sizing-13.3 {a node at vdd leaves the driver no gate, one just below does} -body {
+        list [::apart::sizing::driver_gate $driver 100e-9 1.2 1.2] [::apart::sizing::driver_gate $driver 100e-9 1.25 1.2] \
+            [expr {[::apart::sizing::driver_gate $driver 100e-9 1.19 1.2] > 0.0}]
+    } -result {-Inf -Inf 1}
 
-    test sizing-13.4 {an NMOS follower sources its bias less the loading and a PMOS one sinks both, either sign} -body {
-        lmap device [list $follower $pfollower] {
-            lmap load {30e-9 -30e-9} {
-                format %.1f [expr {[::apart::sizing::follower_current $device 100e-9 $load] * 1e9}]
-            }
+    test sizing-13.4 {a buffer sources its bias less the loading, either sign} -body {
+        lmap load {30e-9 -30e-9} {
+            format %.1f [expr {[::apart::sizing::buffer_current 100e-9 $load] * 1e9}]
         }
-    } -result {{70.0 130.0} {130.0 70.0}}
+    } -result {70.0 130.0}
 
-    test sizing-13.5 {the follower current is held at a tenth of the bias, just inside and just past, both polarities} -body {
-        lmap device [list $follower $pfollower] sign {1.0 -1.0} {
-            lmap load {89.9e-9 90.1e-9} {
-                format %.2f [expr {[::apart::sizing::follower_current $device 100e-9 [expr {$sign * $load}]] * 1e9}]
-            }
+    test sizing-13.5 {the buffer current is held at a tenth of the bias, just inside and just past} -body {
+        lmap load {89.9e-9 90.1e-9} {
+            format %.2f [expr {[::apart::sizing::buffer_current 100e-9 $load] * 1e9}]
         }
-    } -result {{10.10 10.00} {10.10 10.00}}
+    } -result {10.10 10.00}
 
-    # A kit of one condition with a PMOS follower role, the synthetic
-    # device as its only candidate, and a prediction of the given nodes.
+    # A kit of one condition with a driver role, the synthetic device as its
+    # only candidate, and a prediction of the given nodes.
     proc pkit {names} {
         set kit [conditions_kit $names]
-        dict set kit devices {follower synthetic pfollower synthetic_p}
-        dict set kit candidates {pfollower {{1 1}}}
+        dict set kit devices {follower synthetic driver synthetic_p}
+        dict set kit candidates {driver {{1 1}}}
         return $kit
     }
 
     proc pdevices {names} {
-        variable pfollower
+        variable driver
         set devices {}
         foreach name $names {
-            dict set devices $name synthetic_p/1x1 $pfollower
+            dict set devices $name synthetic_p/1x1 $driver
         }
         return $devices
     }
@@ -361,29 +371,32 @@ namespace eval ::apart::test::sizing {
 
     variable pdesign {ibias 50e-9 resistance 1e6 loops {P {bias 2} N {bias 2} D {bias 2}}}
 
-    test sizing-13.6 {a PMOS follower's input range takes its V_SG at the bias and the loading, by hand} -body {
+    test sizing-13.6 {a driver's input range takes its V_SG at the bias less the loading and the node's room, by hand} -body {
         # At the first point the gate networks push 50 nA into V_P, which
-        # the follower sinks with its 100 nA of bias. The second point
+        # leaves the driver 50 nA of its 100 nA sink. The second point
         # loads no node.
-        set nodes [dict create tt [list {vd 0.9 vp 0.8 vn 0.8} {vd 0.85 vp 0.85 vn 0.85}]]
+        set nodes [dict create tt [list {vd 1.0 vp 0.9 vn 0.9} {vd 1.05 vp 1.05 vn 1.05}]]
         set range [::apart::sizing::FollowerRange [pkit tt] [pdevices tt] $pdesign [prediction $nodes] P {1 1}]
-        set ut [::apart::fit::thermal_voltage 27]
-        set hand_low [expr {0.8 - 0.2 - 1.3 * $ut * log(150e-9 / 1e-12)}]
-        set hand_high [expr {0.85 - 0.2 - 1.3 * $ut * log(100e-9 / 1e-12)}]
+        set hand_low [expr {1.2 - [driver_drive 100e-9 0.15]}]
+        set hand_high [expr {1.2 - [driver_drive 50e-9 0.3]}]
         lassign [dict get $range tt] low high
-        list [expr {abs($low - $hand_low) < 1e-5}] [expr {abs($high - $hand_high) < 1e-5}] \
+        list [expr {abs($low - $hand_low) < 2e-4}] [expr {abs($high - $hand_high) < 2e-4}] \
             [format %.3f $low] [format %.3f $high]
-    } -result {1 1 0.199 0.263}
+    } -result {1 1 0.613 0.636}
 
-    test sizing-13.7 {a PMOS follower's input against 4 U_T at the low end, just inside and just past} -body {
+    test sizing-13.7 {a driver's input against 4 U_T at the low end, just inside and just past} -body {
         set limit [expr {4.0 * [::apart::fit::thermal_voltage 27]}]
-        set drive [::apart::sizing::follower_vgs $pfollower 100e-9 0.0]
+        set room [expr {2.0 * [::apart::fit::thermal_voltage 27]}]
+        set node [expr {1.2 - $room}]
+        set drive [expr {1.2 - [::apart::sizing::driver_gate $driver 100e-9 $node 1.2]}]
         lmap shift {0.001 -0.001} {
-            set node [expr {$limit + $drive + $shift}]
-            set nodes [dict create tt [list [dict create vd $node vp $node vn $node]]]
-            set range [::apart::sizing::FollowerRange [pkit tt] [pdevices tt] $pdesign [prediction $nodes] P {1 1}]
-            set room [::apart::sizing::FollowerRoom [pkit tt] $range]
-            list [format %.4f [lindex $room 0]] [lindex $room 2]
+            set vdd [expr {$limit + $drive + $shift}]
+            set supplied [pkit tt]
+            dict set supplied corners tt vdd $vdd
+            set point [dict create vd [expr {$vdd - $room}] vp [expr {$vdd - $room}] vn [expr {$vdd - $room}]]
+            set range [::apart::sizing::FollowerRange $supplied [pdevices tt] $pdesign [prediction [dict create tt [list $point]]] P {1 1}]
+            set found [::apart::sizing::FollowerRoom $supplied $range]
+            list [format %.4f [lindex $found 0]] [lindex $found 2]
         }
     } -result {{0.0010 input_low_v} {-0.0010 input_low_v}}
 
@@ -410,37 +423,107 @@ namespace eval ::apart::test::sizing {
         ::apart::sizing::NodeRoom [pkit tt] [prediction [dict create tt [list {vd 0.8 vn 0.9}]]] P
     } -returnCodes error -match glob -result {key "vp" not known in dictionary}
 
-    test sizing-13.11 {the stop names the source of a node that lacks room} -body {
-        ::apart::sizing::Nearest [list [trial 8 3 0.09 -0.061 {MBP ff node_top_v}]] 0.1
-    } -result {the nearest, W/L 8/0.25 with I_c 3/8, leaves MBP 0.061 V short of 4 U_T at ff, figure node_top_v}
+    test sizing-13.11 {a node 2 U_T below vdd for a driver, just inside and just past} -body {
+        set limit [expr {$::apart::sizing::driver_factor * [::apart::fit::thermal_voltage 27]}]
+        lmap shift {-0.001 0.001} {
+            set node [expr {1.2 - $limit + $shift}]
+            set nodes [dict create tt [list [dict create vd 0.8 vp $node vn 0.9]]]
+            format %.4f [lindex [::apart::sizing::NodeRoom [pkit tt] [prediction $nodes] P $::apart::sizing::driver_factor] 0]
+        }
+    } -result {0.0010 -0.0010}
 
-    test sizing-13.12 {followers as the messages name them on each kit} -body {
+    test sizing-13.12 {the stop names the device and the limit of a node that lacks room} -body {
+        list [::apart::sizing::Nearest [list [trial 7 3 0.09 -0.004 {MOP ff driver_drain_v 2.0}]] 0.1] \
+            [::apart::sizing::Nearest [list [trial 8 3 0.09 -0.061 {MFP ff node_top_v}]] 0.1]
+    } -result {{the nearest, W/L 7/0.25 with I_c 3/8, leaves MOP 0.004 V short of 2 U_T at ff, figure driver_drain_v} {the nearest, W/L 8/0.25 with I_c 3/8, leaves MFP 0.061 V short of 4 U_T at ff, figure node_top_v}}
+
+    test sizing-13.13 {buffers as the messages name them on each kit} -body {
         list [::apart::sizing::FollowerName [pkit tt] P {4 0.5}] [::apart::sizing::FollowerName $kit N {8 0.8}]
-    } -result {{PMOS follower P (4/0.5)} {follower N (8/0.8)}}
+    } -result {{driver P (4/0.5)} {follower N (8/0.8)}}
 
-    test sizing-13.13 {the starting gate of a PMOS follower lies one V_SG at its bias below the node} -body {
+    test sizing-13.14 {the starting gate of a driver lies one V_SG at its bias and the node's room below vdd} -body {
         set placed [dict merge $pdesign {loops {P {bias 2 follower {w 1 l 1}} N {bias 2 follower {w 1 l 1}} D {bias 2 follower {w 1 l 1}}}}]
         set predicted [dict create tt [dict create points [dict create {300e-9 100e-9 600e-9} \
-            [dict create nodes {vd 0.85 vp 0.9 vn 0.95}]]]]
+            [dict create nodes {vd 1.0 vp 1.05 vn 1.1}]]]]
         set nodesets [::apart::sizing::Nodesets [pkit tt] [pdevices tt] $placed $predicted tt {300e-9 100e-9 600e-9 0.4}]
-        set drive [::apart::sizing::follower_vgs $pfollower 100e-9 0.0]
         lmap node {p n d} {
-            format %.4f [expr {[dict get $nodesets v$node] - [dict get $nodesets y$node] - $drive}]
+            set room [expr {1.2 - [dict get $nodesets v$node]}]
+            expr {abs([dict get $nodesets x$node] - (1.2 - [driver_drive 100e-9 $room])) < 2e-4}
         }
-    } -result {0.0000 0.0000 0.0000}
+    } -result {1 1 1}
 
-    test sizing-13.14 {the forced loops of each kit take the follower and bias of its polarity} -body {
+    test sizing-13.15 {the forced loops of each kit take the follower or the driver and NMOS sinks} -body {
         set sg13g2 [::apart::kit::read [file join $root kits sg13g2.tcl]]
         lmap chosen [list $kit $sg13g2] {
             set records [dict get [::apart::unit::geometry $chosen $design] devices]
-            set placed [lsearch -inline -index 0 $records MFP]
-            set sources [lsearch -all -inline -index 0 $records MBP]
-            list [::apart::kit::follower_role $chosen] [lrange $placed 1 2] [lrange [lindex $sources 0] 1 3] \
-                [expr {[llength $sources] == [dict get $design loops P bias]}]
+            set output [lsearch -inline -regexp -index 0 $records {^M(F|O)P$}]
+            set sinks [lsearch -all -inline -index 0 $records MBP]
+            list [::apart::kit::buffer_role $chosen] [lrange $output 0 2] [lrange [lindex $sinks 0] 1 3] \
+                [expr {[llength $sinks] == [dict get $design loops P bias]}] \
+                [llength [lsearch -all -regexp -index 0 $records {^M(S|L)P$|^M?C?BL$|^MPL$}]]
         }
     } -result [list \
-        [list follower {sky130_fd_pr__nfet_03v3_nvt {vdd yp vp vss}} [list sky130_fd_pr__nfet_01v8 {vp ibias vss vss} [dict get $design static bottom]] 1] \
-        [list pfollower {sg13_lv_pmos {vss yp vp vp}} [list sg13_lv_pmos {vp vbl vdd vdd} [dict get $design load]] 1]]
+        [list follower {MFP sky130_fd_pr__nfet_03v3_nvt {vdd yp vp vss}} [list sky130_fd_pr__nfet_01v8 {vp ibias vss vss} [dict get $design static bottom]] 1 9] \
+        [list driver {MOP sg13_lv_pmos {vp xp vdd vdd}} [list sg13_lv_nmos {bpi1 ibias vss vss} [dict get $design static bottom]] 1 0]]
+
+    test sizing-13.16 {the worst driver is the one of least V_SD in either order, held to 2 U_T} -body {
+        set ut [::apart::fit::thermal_voltage 27]
+        set limit [expr {2.0 * $ut}]
+        set first [dict create device MOP value [expr {$limit + 0.001}]]
+        set second [dict create device MON value [expr {$limit - 0.001}]]
+        lmap order [list [list $first $second] [list $second $first] [list $first]] {
+            set item [::apart::sizing::WorstDriver $order $ut]
+            set figures {}
+            ::apart::sizing::check figures [dict get $item device] tt driver_drain_v [dict get $item value] min [dict get $item limit]
+            list [dict get $item device] [dict get [lindex $figures 0] pass]
+        }
+    } -result {{MON 0} {MON 0} {MOP 1}}
+
+    test sizing-14.1 {the cascode bias of least drive among those with room, in either order} -body {
+        set short {{1 5} 0.02 0.50}
+        set long {{0.42 16} 0.09 0.80}
+        set barred {{2 2} -0.01 0.30}
+        list [::apart::sizing::PickBias [list $short $long $barred]] [::apart::sizing::PickBias [list $barred $long $short]]
+    } -result {{{1 5} 0.02} {{1 5} 0.02}}
+
+    test sizing-14.2 {a cascode bias just past 4 U_T is refused and one at it is taken} -body {
+        list [catch {::apart::sizing::PickBias {{{1 5} -0.001 0.5}}} message] $message \
+            [::apart::sizing::PickBias {{{1 5} 0.0 0.5}}]
+    } -result {1 {no cascode bias candidate holds every translinear V_SD at 4 U_T; the nearest, W/L 1/5, leaves 0.001 V short} {{1 5} 0.0}}
+
+    test sizing-14.3 {with no cascode bias in room the stop names the one of most room, in either order} -body {
+        set near {{0.42 16} -0.004 0.8}
+        set far {{1 5} -0.060 0.5}
+        lmap order [list [list $near $far] [list $far $near]] {
+            catch {::apart::sizing::PickBias $order} message
+            set message
+        }
+    } -result {{no cascode bias candidate holds every translinear V_SD at 4 U_T; the nearest, W/L 0.42/16, leaves 0.004 V short} {no cascode bias candidate holds every translinear V_SD at 4 U_T; the nearest, W/L 0.42/16, leaves 0.004 V short}}
+
+    test sizing-14.4 {no cascode bias candidate at all fails} -body {
+        ::apart::sizing::PickBias {}
+    } -returnCodes error -result {no cascode bias candidate besides the cascode itself}
+
+    proc falling {x} {
+        expr {exp(-$x) - 0.5}
+    }
+
+    test sizing-14.5 {the root of a decreasing function by false position, by hand} -body {
+        format %.6f [::apart::sizing::Root half [list [namespace current]::falling] 0.0 3.0 1e-9]
+    } -result [format %.6f [expr {log(2.0)}]]
+
+    test sizing-14.6 {ends that bracket no root fail, both ways} -body {
+        list [catch {::apart::sizing::Root half [list [namespace current]::falling] 1.0 3.0 1e-9} first] $first \
+            [catch {::apart::sizing::Root half [list [namespace current]::falling] -1.0 0.5 1e-9} second] $second
+    } -result {1 {half has no solution between 1 and 3} 1 {half has no solution between -1 and 0.5}}
+
+    proc step_down {x} {
+        expr {$x < 1.0 ? 1.0 : -1.0}
+    }
+
+    test sizing-14.7 {a root not narrowed to the tolerance in 40 steps fails} -body {
+        ::apart::sizing::Root step [list [namespace current]::step_down] 0.0 3.0 1e-15
+    } -returnCodes error -match glob -result {step still spans * after 40 steps}
 
     # The next side of loop P from its last two trials, given as side and
     # margin from the target. N and D repeat a side and take no step.
@@ -538,15 +621,33 @@ namespace eval ::apart::test::sizing {
     } -result {1 1 1 1 1 0 0 0 0 0 0 0}
 
     # on SG13G2 the cascodes, mirrors and followers share two models
-    test sizing-8.4 {the SG13G2 unit keeps the same saturated transistors and translinear instances} -body {
+    test sizing-8.4 {the SG13G2 unit keeps the saturated transistors and translinear instances less the follower stages, the cross-term mirror and the sinks' tops} -body {
         set sg13g2 [::apart::kit::read [file join $root kits sg13g2.tcl]]
-        set ours [lmap {instance model when} [::apart::sizing::Saturated [::apart::unit::geometry $kit $design]] {list $instance $when}]
-        set theirs [lmap {instance model when} [::apart::sizing::Saturated [::apart::unit::geometry $sg13g2 $design]] {list $instance $when}]
+        set ours [lmap {instance model when} [::apart::sizing::Saturated [::apart::unit::geometry $kit $design]] {
+            expr {[regexp {^XM(S|L|F)[PND](_\d+)?$|^XMC?BL$|^XMXO?$} $instance] ? [continue] : [list $instance $when]}
+        }]
+        set theirs {}
+        set drivers {}
+        set cross {}
+        set tops 0
+        foreach {instance model when} [::apart::sizing::Saturated [::apart::unit::geometry $sg13g2 $design]] {
+            if {$when eq "driver"} {
+                lappend drivers $instance
+            } elseif {[regexp {^XMC?XO?$} $instance]} {
+                lappend cross $instance
+            } elseif {[regexp {^XMCB[PND](_\d+)?$} $instance]} {
+                incr tops
+            } else {
+                lappend theirs [list $instance $when]
+            }
+        }
         set translinear [lmap {instance model nets params} [::apart::netlist::instances [::apart::unit::geometry $sg13g2 $design]] {
             expr {[::apart::sizing::translinear_instance $instance] ? $model : [continue]}
         }]
-        list [expr {$ours eq $theirs}] [llength $theirs] [lsort -unique $translinear] [llength $translinear]
-    } -result {1 173 sg13_lv_pmos 11}
+        list [expr {$ours eq $theirs}] [llength $theirs] $drivers $cross \
+            [expr {$tops == [::tcl::mathop::+ {*}[lmap loop {P N D} {dict get $design loops $loop bias}]]}] \
+            [lsort -unique $translinear] [llength $translinear]
+    } -result {1 152 {XMOP XMON XMOD} {XMX XMXO XMCXO} 1 sg13_lv_pmos 11}
 
     test sizing-8.5 {the netlist takes widths and lengths to metres and leaves other values} -body {
         split [::apart::netlist::subckt [dict create cell x ports {a b} devices {

@@ -47,26 +47,29 @@ proc ::apart::report {result {kind follower}} {
     lassign [dict get $result standing] least greatest
     lappend lines [format "standing current I_c = %d/8 of I_D', %.3g to %.3g nA over the grid" \
         [dict get $design standing_units] [expr {$least * 1e9}] [expr {$greatest * 1e9}]]
+    lappend lines [format "cascode bias W/L %s/%s, translinear V_SD at least %.3f V above 4 U_T in the drain model" \
+        [dict get $design cascode_bias w] [dict get $design cascode_bias l] [dict get $result bias_room]]
     set element [dict get $result element]
     lappend lines [format "DC element %s, %.3g ohm, resistor length %s um" [dict get $element name] \
         [dict get $element resistance] [dict get $design resistor l]]
     foreach candidate [dict get $result candidates] {
-        lappend lines [format "  candidate %-7s loading %.3g of follower bias, leakage shift %.3g of nU_T, nonlinearity %.3g, feasible %s" \
+        lappend lines [format "  candidate %-7s loading %.3g of $kind bias, leakage shift %.3g of nU_T, nonlinearity %.3g, feasible %s" \
             [dict get $candidate name] [dict get $candidate loading] [dict get $candidate leakage] \
             [dict get $candidate nonlinearity] [dict get $candidate feasible]]
     }
     lappend lines "choices of translinear geometry and standing current (predicted error at the corners, equal drains)"
     foreach trial [dict get $result trials] {
-        lappend lines [format "  W/L %-10s I_c %d/8  I/I_spec %.3f  follower room %+.3f V  predicted %.2f nA  feasible %s" \
+        lappend lines [format "  W/L %-10s I_c %d/8  I/I_spec %.3f  $kind room %+.3f V  predicted %.2f nA  feasible %s" \
             [join [dict get $trial translinear] /] [dict get $trial standing_units] [dict get $trial inversion] \
             [dict get $trial room] [expr {[dict get $trial error] * 1e9}] [dict get $trial feasible]]
     }
     set ibias [dict get $design ibias]
     foreach loop {P N D} {
         set spec [dict get $design loops $loop]
-        lappend lines [format "loop %s: %s W/L %s/%s at %.3g uA, second stage %.3g uA, Miller capacitor %s um square, mirror ratio %s" \
+        set stage [expr {$kind eq "driver" ? "" : [format ", second stage %.3g uA" [expr {[dict get $spec load] * $ibias * 1e6}]]}]
+        lappend lines [format "loop %s: %s W/L %s/%s at %.3g uA%s, Miller capacitor %s um square, mirror ratio %s" \
             $loop $kind [dict get $spec follower w] [dict get $spec follower l] [expr {[dict get $spec bias] * $ibias * 1e6}] \
-            [expr {[dict get $spec load] * $ibias * 1e6}] [dict get $spec miller] [dict get $spec ratio]]
+            $stage [dict get $spec miller] [dict get $spec ratio]]
     }
     dict for {name entry} [dict get $result report] {
         lassign [dict get $entry drains] low high
@@ -140,7 +143,7 @@ proc ::apart::main {kitfile} {
     set passives [LoadTcl $passives_file passives]
 
     set result [::apart::sizing::size $kit $devices $passives [file join $build check]]
-    set text [report $result [expr {[::apart::kit::follower_role $kit] eq "pfollower" ? "PMOS follower" : "follower"}]]
+    set text [report $result [::apart::kit::buffer_role $kit]]
     puts $text
     file mkdir $build
     set channel [open [file join $build sizing_report.txt] w]

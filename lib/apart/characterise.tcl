@@ -11,7 +11,7 @@ namespace eval ::apart::characterise {
     variable sweep {start -0.6 stop 1.8 step 0.002}
     variable drains {0.15 0.6}
     variable bodies {0.3 0.6 0.9}
-    variable types {translinear p tcascode p nmirror n ncascode n pmirror p pcascode p follower n pfollower p}
+    variable types {translinear p tcascode p nmirror n ncascode n pmirror p pcascode p follower n driver p}
     variable ranges {
         translinear {1e-9 1e-6}
         tcascode {1e-9 1e-6}
@@ -20,7 +20,7 @@ namespace eval ::apart::characterise {
         pmirror {1e-9 300e-9}
         pcascode {1e-9 1e-6}
         follower {10e-9 1e-6}
-        pfollower {10e-9 1e-6}
+        driver {10e-9 1e-6}
     }
 
     # Every tenth sweep point (20 mV) goes into the capacitance table.
@@ -51,10 +51,9 @@ namespace eval ::apart::characterise {
 }
 
 # One record per instance in a deck. NMOS followers get three more
-# instances with their source above the bulk. A PMOS follower has its bulk
-# at its source in its own n-well, as every PMOS of the deck has. A
-# geometry shared by two roles of one model is placed once and takes the
-# current range of its first role.
+# instances with their source above the bulk. A geometry shared by two
+# roles of one model is placed once and takes the current range of its
+# first role.
 proc ::apart::characterise::plan {kit {ranges {}}} {
     variable types
     variable bodies

@@ -11,10 +11,10 @@ namespace eval ::apart::kit {
     variable roles {translinear tcascode nmirror ncascode pmirror pcascode follower capacitor resistor}
     variable transistor_roles {translinear tcascode nmirror ncascode pmirror pcascode follower}
 
-    # A kit may name a PMOS follower for the forced nodes, in its devices
-    # and its candidates alike. The follower role then serves only the top
-    # of the cross-term diode.
-    variable optional_roles {pfollower}
+    # A kit may name a PMOS driver for the forced nodes, in its devices and
+    # its candidates alike. The follower role then serves only the top of
+    # the cross-term diode.
+    variable optional_roles {driver}
     variable passives {nominal high low}
 
     # Model families the characterisation knows: the letter ngspice puts
@@ -165,10 +165,10 @@ proc ::apart::kit::area {kit value} {
     format %.7g [expr {$value * $scale * $scale}]
 }
 
-# The role of the forced nodes' followers: a PMOS follower where the kit
-# names one, the NMOS follower otherwise.
-proc ::apart::kit::follower_role {kit} {
-    expr {[dict exists $kit devices pfollower] ? "pfollower" : "follower"}
+# The role of the device that drives the forced nodes: a common-source
+# PMOS driver where the kit names one, the NMOS follower otherwise.
+proc ::apart::kit::buffer_role {kit} {
+    expr {[dict exists $kit devices driver] ? "driver" : "follower"}
 }
 
 proc ::apart::kit::conditions {kit} {

@@ -82,10 +82,17 @@ proc ::apart::simulate::header {kit condition} {
     return $lines
 }
 
+# the nets that the buffers of the P, N and D loops take as input: the
+# second stage's drain ahead of a follower, the summing node ahead of a
+# driver
+proc ::apart::simulate::buffer_inputs {kit} {
+    expr {[::apart::kit::buffer_role $kit] eq "driver" ? {xp xn xd} : {yp yn yd}}
+}
+
 # The operating points of the cell at each of points {u v d out} for one
-# condition. Each point writes the supply current, the output current and
-# the drain-source voltage of every transistor listed to the file data,
-# apart from ngspice's own notes.
+# condition. Each point writes the supply current, the output current, the
+# forced nodes and buffer inputs, and the drain-source voltage of every
+# transistor listed to the file data, apart from ngspice's own notes.
 proc ::apart::simulate::operating {kit condition netlist transistors points ibias data {nodesets {}}} {
     lassign $condition name process vdd temp passives
     set lines [list "* operating points of the unit at $name"]
@@ -103,7 +110,7 @@ proc ::apart::simulate::operating {kit condition netlist transistors points ibia
         lappend lines "alter iu dc = [format %.6g $u]" "alter iv dc = [format %.6g $v]" \
             "alter id dc = [format %.6g $d]" "alter vout dc = $out" "op" \
             "echo point $index supply \$&i(vdd) output \$&i(vout) [expr {$index ? ">>" : ">"}] $data" \
-            "echo nodes $index [join [lmap node {vp vn vd yp yn yd} {string cat "\$&v(x1.$node)"}]] >> $data"
+            "echo nodes $index [join [lmap node [concat {vp vn vd} [buffer_inputs $kit]] {string cat "\$&v(x1.$node)"}]] >> $data"
         foreach {instance model} $transistors {
             set probe [::apart::kit::vector $kit x1.[string tolower $instance] $model vds]
             lappend lines "echo device $index $instance \$&$probe >> $data"
@@ -119,7 +126,7 @@ proc ::apart::simulate::Number {value} {
     expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
 }
 
-# point index -> {supply A output A nodes {vp vn vd yp yn yd} devices {instance V_DS}}
+# point index -> {supply A output A nodes {vp vn vd and the buffer inputs} devices {instance V_DS}}
 proc ::apart::simulate::parse_operating {text count path} {
     set result {}
     set number 0
@@ -221,26 +228,28 @@ proc ::apart::simulate::Nodesets {instance nodesets} {
 }
 
 # The cell with the buffer output of one loop on its own net and the
-# probe. The follower's source and the bias's drain move to that net, and
-# so does the bulk of a PMOS follower, which sits at its source.
+# probe. The follower's source or the driver's drain moves to that net with
+# the drains of the bias sink or of its composite tops, and so does a
+# Miller resistor that returns from the node, which keeps the Miller loop
+# whole.
 proc ::apart::simulate::Broken {netlist loop cell} {
     set low [string tolower $loop]
     set edited {}
     set moved 0
     foreach line [split $netlist \n] {
-        if {[regexp "^XM(F|B)$loop\(_\\d+\)? " $line]} {
+        # the bottom of a composite sink stays, as its top drives the node
+        set bottom [expr {[regexp "^XMB$loop\(_\\d+\)? " $line] && [lindex [split $line] 1] ne "v$low"}]
+        if {!$bottom && [regexp "^XM(F|B|O|CB)$loop\(_\\d+\)? " $line]} {
             set words [split $line]
             set net [expr {[string index [lindex $words 0] 2] eq "F" ? 3 : 1}]
             if {[lindex $words $net] ne "v$low"} {
                 return -code error "the buffer of loop $loop does not drive v$low in \"$line\""
             }
-            foreach index {1 2 3 4} {
-                if {[lindex $words $index] eq "v$low"} {
-                    lset words $index buffer$low
-                }
-            }
+            lset words $net buffer$low
             set line [join $words]
             incr moved
+        } elseif {[regexp "^XRZ$loop " $line]} {
+            set line [join [lmap word [split $line] {expr {$word eq "v$low" ? "buffer$low" : $word}}]]
         } elseif {[string match ".ends*" $line]} {
             lappend edited "vprobe buffer$low v$low dc 0 ac 0" "iprobe 0 buffer$low dc 0 ac 0" ".ends $cell"
             continue
@@ -250,7 +259,7 @@ proc ::apart::simulate::Broken {netlist loop cell} {
         lappend edited $line
     }
     if {$moved < 2} {
-        return -code error "loop $loop has no follower and bias to break in the netlist"
+        return -code error "loop $loop has no buffer and bias to break in the netlist"
     }
     join $edited \n
 }
@@ -301,7 +310,11 @@ proc ::apart::simulate::phase_margin {rows} {
 }
 
 # {frequency margin_db} at the least margin where the phase falls through
-# -180 degrees, or a whole turn further
+# -180 degrees, or a whole turn further. A two-pole loop may never get
+# there within the sweep. Where its magnitude is then below one and still
+# falling at the last frequency, the margin there is returned as a bound,
+# because the RC network beyond the sweep adds lag only as the magnitude
+# falls further.
 proc ::apart::simulate::gain_margin {rows} {
     if {[llength $rows] < 2} {
         return -code error "the loop gain has [llength $rows] points"
@@ -323,7 +336,12 @@ proc ::apart::simulate::gain_margin {rows} {
         }
     }
     if {$least eq {}} {
-        return -code error "the phase never falls through -180 degrees below [lindex $rows end 0] Hz"
+        lassign [lindex $rows end-1] - before
+        lassign [lindex $rows end] top magnitude
+        if {$magnitude >= 1.0 || $magnitude >= $before} {
+            return -code error "the phase never falls through -180 degrees below $top Hz"
+        }
+        set least [list $top [expr {-20.0 * log10($magnitude)}]]
     }
     return $least
 }

@@ -2,6 +2,12 @@ namespace eval ::apart::sizing {
     # limits of the architecture
     variable inversion_limit 0.1
     variable headroom_factor 4.0
+
+    # A driver's V_SD is the node's room below vdd, which at ff, 85 C on
+    # SG13G2 is 2 U_T. There its current is 86 % of the saturated one and
+    # its intrinsic gain (exp(V_SD/U_T) - 1)/n is near five, which the
+    # loop-gain runs at that condition measure.
+    variable driver_factor 2.0
     variable parasitic_ratio 10.0
     variable time_constant_limit 150e-9
     variable slew_limit 300e-9
@@ -172,20 +178,70 @@ proc ::apart::sizing::drain_parts {devices name kit design} {
         bias [device $devices $name $kit tcascode [dict get $design cascode_bias]] \
         loop [device $devices $name $kit nmirror [dict get $design loop bottom]] \
         sink [device $devices $name $kit nmirror [dict get $cross bottom]] \
-        native [device $devices $name $kit follower [dict get $cross top]]
+        native [device $devices $name $kit follower [dict get $cross top]] \
+        composite [expr {[::apart::kit::buffer_role $kit] eq "driver"}] \
+        static [device $devices $name $kit nmirror [dict get $design static bottom]]
 }
 
 # Source of a translinear cascode carrying current I with its drain at
 # V_drain, below vdd by the translinear device's V_SD. The cascode's body
-# effect is not characterised and is left out.
+# effect is not characterised and is left out. A higher source gives the
+# cascode more V_SD and so needs less V_SG, and the source lies between
+# the V_SG at 50 mV and 0.1 V less than that at the upper sweep.
 proc ::apart::sizing::CascodeSource {parts bias current drain} {
     set cascode [dict get $parts cascode]
-    set source [expr {$bias + [::apart::fit::vgs_at $cascode $current 0.6]}]
-    for {set step 0} {$step < 4} {incr step} {
-        set last $source
-        set source [expr {$bias + [::apart::fit::vgs_at_drain $cascode $current [expr {max($source - $drain, 0.05)}]]}]
+    set bottom [expr {$bias + [::apart::fit::vgs_at $cascode $current 0.6] - 0.1}]
+    set top [expr {$bias + [::apart::fit::vgs_at_drain $cascode $current 0.05] + 1e-3}]
+    Root "cascode source at $current A" [list ::apart::sizing::CascodeExcess $cascode $bias $current $drain] \
+        $bottom $top 1e-6
+}
+
+# the V_SG the cascode needs at source voltage V beyond the one it has
+proc ::apart::sizing::CascodeExcess {cascode bias current drain source} {
+    expr {$bias + [::apart::fit::vgs_at_drain $cascode $current [expr {max($source - $drain, 0.05)}]] - $source}
+}
+
+# The root of a decreasing function, the command prefix called with x,
+# between low and high, by false position with the stale end's value halved
+# (the Illinois rule). It stops once the interval is narrower than
+# tolerance, and it fails where 40 steps leave it wider or the ends do not
+# bracket a root.
+proc ::apart::sizing::Root {what command low high tolerance} {
+    set f_low [{*}$command $low]
+    set f_high [{*}$command $high]
+    if {$f_low <= 0 || $f_high >= 0} {
+        return -code error "$what has no solution between [format %.4g $low] and [format %.4g $high]"
     }
-    Settled "cascode source at $current A" $last $source 1e-3
+    set side 0
+    for {set step 0} {$step < 40} {incr step} {
+        if {$high - $low < $tolerance} {
+            return [expr {($low + $high) / 2.0}]
+        }
+        set x [expr {$low - $f_low * ($high - $low) / ($f_high - $f_low)}]
+        if {!($x > $low && $x < $high)} {
+            set x [expr {($low + $high) / 2.0}]
+        }
+        set f [{*}$command $x]
+        if {$f == 0} {
+            return $x
+        }
+        if {$f > 0} {
+            set low $x
+            set f_low $f
+            if {$side == 1} {
+                set f_high [expr {$f_high / 2.0}]
+            }
+            set side 1
+        } else {
+            set high $x
+            set f_high $f
+            if {$side == -1} {
+                set f_low [expr {$f_low / 2.0}]
+            }
+            set side -1
+        }
+    }
+    return -code error "$what still spans [format %.3g [expr {$high - $low}]] after 40 steps"
 }
 
 # the last value of a fixed count of steps, or an error when the last step
@@ -195,6 +251,60 @@ proc ::apart::sizing::Settled {what last value tolerance} {
         return -code error "$what still moves by [format %.3g [expr {abs($value - $last)}]] after its last step"
     }
     return $value
+}
+
+# The current of a translinear device at gate drive V_SG under its cascode,
+# whose drain voltage is given by the command prefix drain called with the
+# current. A larger current lifts the cascode's source and takes V_SD from
+# the device, so the current that the drain law returns falls as the one
+# assumed rises, and the two meet at one point, which lies within a factor
+# of e^4 below the current at the upper sweep. Plain substitution swings
+# about that point on the short devices of SG13G2.
+proc ::apart::sizing::CascodedCurrent {what parts bias drive drain vdd} {
+    set free [::apart::fit::current_at [dict get $parts translinear] $drive 0.6]
+    set level [Root "ln I of $what" [list ::apart::sizing::CascodedExcess $parts $bias $drive $drain $vdd] \
+        [expr {log($free) - 4.0}] [expr {log($free) + 1.0}] 1e-6]
+    expr {exp($level)}
+}
+
+# ln of the current that the drain law gives less the assumed ln I; a
+# cascode source at or above vdd leaves the device no current, which counts
+# as a current e^40 below the one assumed
+proc ::apart::sizing::CascodedExcess {parts bias drive drain vdd level} {
+    set current [expr {exp($level)}]
+    set source [CascodeSource $parts $bias $current [{*}$drain $current]]
+    if {$vdd - $source <= 0} {
+        return -40.0
+    }
+    expr {log([::apart::fit::current_at_drain [dict get $parts translinear] $drive [expr {$vdd - $source}]]) - $level}
+}
+
+proc ::apart::sizing::Constant {value args} {
+    return $value
+}
+
+# {x3 xm} of the cross-term diode at its current, the native top holding
+# the bottom device's drain. A composite diode's bottom sits at the lower
+# sweep, and its xm is that of the output unit alike.
+proc ::apart::sizing::CrossDiode {parts diode} {
+    if {[dict get $parts composite]} {
+        set x3 [::apart::fit::vgs_at [dict get $parts static] $diode 0.15]
+        return [list $x3 $x3]
+    }
+    set xm 0.4
+    for {set inner 0} {$inner < 8} {incr inner} {
+        set last $xm
+        set x3 [::apart::fit::vgs_at_drain [dict get $parts sink] $diode $xm]
+        set xm [expr {max($x3 - [follower_vgs [dict get $parts native] $diode $xm], 0.05)}]
+    }
+    Settled "xm at $diode A" $last $xm 1e-3
+    list $x3 $xm
+}
+
+# the diode's voltage x3 when the M3 pair carries term3
+proc ::apart::sizing::CrossDrain {parts term3} {
+    variable scale
+    lindex [CrossDiode $parts [expr {2.0 * $scale * $term3}]] 0
 }
 
 # The core at one grid point with every translinear device at its own
@@ -227,40 +337,26 @@ proc ::apart::sizing::drain_point {parts design vdd u v d out} {
     set node_3 [expr {($node_p + $node_n) / 2.0}]
 
     # M3 pair and its diode, whose drain voltage depends on its current
-    set x3 0.6
-    set term3 [::apart::fit::current_at $translinear $node_3 0.15]
-    for {set step 0} {$step < 4} {incr step} {
-        set previous $term3
-        set drain [expr {$vdd - [CascodeSource $parts $bias $term3 $x3]}]
-        set term3 [::apart::fit::current_at_drain $translinear $node_3 $drain]
-        set diode [expr {2.0 * $scale * $term3}]
-        set xm 0.4
-        for {set inner 0} {$inner < 8} {incr inner} {
-            set last $xm
-            set x3 [::apart::fit::vgs_at_drain [dict get $parts sink] $diode $xm]
-            set xm [expr {max($x3 - [follower_vgs [dict get $parts native] $diode $xm], 0.05)}]
-        }
-        Settled "xm at $diode A" $last $xm 1e-3
-    }
-    Settled "ln I of M3" [expr {log($previous)}] [expr {log($term3)}] 1e-3
-    dict set drains 3 $drain
+    set term3 [CascodedCurrent M3 $parts $bias $node_3 [list ::apart::sizing::CrossDrain $parts] $vdd]
+    set diode [expr {2.0 * $scale * $term3}]
+    lassign [CrossDiode $parts $diode] x3 xm
+    dict set drains 3 [expr {$vdd - [CascodeSource $parts $bias $term3 $x3]}]
 
     # output devices at the out pin, and the sink with its drain there
     set terms {}
     foreach name {1 2} node [list $node_p $node_n] {
-        set current [::apart::fit::current_at $translinear $node 0.15]
-        for {set step 0} {$step < 4} {incr step} {
-            set last $current
-            set drain [expr {$vdd - [CascodeSource $parts $bias $current $out]}]
-            set current [::apart::fit::current_at_drain $translinear $node $drain]
-        }
-        Settled "ln I of M$name" [expr {log($last)}] [expr {log($current)}] 1e-3
+        set current [CascodedCurrent "M$name" $parts $bias $node [list ::apart::sizing::Constant $out] $vdd]
         lappend terms $current
-        dict set drains $name $drain
+        dict set drains $name [expr {$vdd - [CascodeSource $parts $bias $current $out]}]
     }
     lassign $terms term1 term2
-    set sink [::apart::fit::current_at_drain [dict get $parts sink] $x3 $out]
-    set sink [expr {$sink * $diode / [::apart::fit::current_at_drain [dict get $parts sink] $x3 $xm]}]
+    # The composite units copy the diode as their bottoms sit alike.
+    if {[dict get $parts composite]} {
+        set sink $diode
+    } else {
+        set sink [::apart::fit::current_at_drain [dict get $parts sink] $x3 $out]
+        set sink [expr {$sink * $diode / [::apart::fit::current_at_drain [dict get $parts sink] $x3 $xm]}]
+    }
     set output [expr {$scale * ($term1 + $term2) - $sink}]
     dict create terms [list $term1 $term2 $term3] out $output \
         error [expr {$output - ($u - $v) * ($u - $v) / $d}] drains $drains x3 $x3 xm $xm
@@ -338,16 +434,12 @@ proc ::apart::sizing::full_scale_error {points full} {
     return $largest
 }
 
-# Gate drive of the follower. An NMOS follower has its source above the
-# bulk, and its V_GS is interpolated between the characterised body sweeps
-# and extended along the last pair. A PMOS follower has its bulk at its
-# source, and its V_SG is that of the plain sweep at any source voltage.
+# Gate drive of the follower. It has its source above the bulk, and its
+# V_GS is interpolated between the characterised body sweeps and extended
+# along the last pair.
 proc ::apart::sizing::follower_vgs {follower current source} {
-    if {![dict exists $follower type] || [dict get $follower type] ni {n p}} {
-        return -code error "follower [dict get $follower model] has no type n or p"
-    }
-    if {[dict get $follower type] eq "p"} {
-        return [::apart::fit::vgs_at $follower $current 0.6]
+    if {![dict exists $follower type] || [dict get $follower type] ne "n"} {
+        return -code error "follower [dict get $follower model] is not of type n"
     }
     set bodies [lsort -real [concat 0 [dict keys [dict get $follower body]]]]
     set drives {}
@@ -365,17 +457,35 @@ proc ::apart::sizing::follower_vgs {follower current source} {
 
 # the follower's gate voltage with its source at the node
 proc ::apart::sizing::follower_gate {follower current source} {
-    set drive [follower_vgs $follower $current $source]
-    expr {[dict get $follower type] eq "p" ? $source - $drive : $source + $drive}
+    expr {$source + [follower_vgs $follower $current $source]}
 }
 
-# The follower's current, from its bias and the current that the gate
-# networks push into its node. An NMOS follower sources its bias less that
-# current, and a PMOS follower sinks its bias and that current. It is
-# taken as at least a tenth of the bias.
-proc ::apart::sizing::follower_current {follower bias load} {
-    set sign [expr {[dict get $follower type] eq "p" ? 1.0 : -1.0}]
-    expr {max($bias + $sign * $load, 0.1 * $bias)}
+# The driver's gate voltage with its drain at the node. Its V_SD is the
+# node's room below vdd, which may be a few U_T, so the gate drive is that
+# of the drain law there. A node at or above vdd leaves it no drain
+# voltage, and the gate is then taken as -Inf.
+proc ::apart::sizing::driver_gate {driver current node vdd} {
+    set room [expr {$vdd - $node}]
+    if {$room <= 0.0} {
+        return -Inf
+    }
+    expr {$vdd - [::apart::fit::vgs_at_drain $driver $current $room]}
+}
+
+# the input of the device that drives a node, by its role
+proc ::apart::sizing::buffer_input {role device current node vdd} {
+    if {$role eq "driver"} {
+        return [driver_gate $device $current $node $vdd]
+    }
+    follower_gate $device $current $node
+}
+
+# The buffer's current, from its bias and the current that the gate
+# networks push into its node. Both the NMOS follower and the PMOS driver
+# source the bias sink's current less that current. It is taken as at
+# least a tenth of the bias.
+proc ::apart::sizing::buffer_current {bias load} {
+    expr {max($bias - $load, 0.1 * $bias)}
 }
 
 # loading current that the gate networks push into each node; every
@@ -527,22 +637,23 @@ proc ::apart::sizing::Predict {kit devices design} {
     return $result
 }
 
-# the lowest and highest follower input over the nodes a loop drives
+# the lowest and highest buffer input over the nodes a loop drives
 proc ::apart::sizing::FollowerRange {kit devices design prediction loop geometry} {
     set node v[string tolower $loop]
+    set role [::apart::kit::buffer_role $kit]
     set range {}
     foreach condition [::apart::kit::conditions $kit] {
         set cond [Condition $condition]
         set name [dict get $cond name]
-        set follower [device $devices $name $kit [::apart::kit::follower_role $kit] $geometry]
+        set buffer [device $devices $name $kit $role $geometry]
         set bias [expr {[dict get $design loops $loop bias] * [dict get $design ibias]}]
         set low Inf
         set high -Inf
         dict for {point core} [dict get $prediction $name points] {
             set nodes [dict get $core nodes]
             set load [dict get [loading $nodes [dict get $design resistance]] $node]
-            set current [follower_current $follower $bias $load]
-            set input [follower_gate $follower $current [dict get $nodes $node]]
+            set current [buffer_current $bias $load]
+            set input [buffer_input $role $buffer $current [dict get $nodes $node] [dict get $cond vdd]]
             set low [expr {min($low, $input)}]
             set high [expr {max($high, $input)}]
         }
@@ -551,9 +662,10 @@ proc ::apart::sizing::FollowerRange {kit devices design prediction loop geometry
     return $range
 }
 
-# The follower input must stay 4 U_T inside the rails, where the second
-# stage and its load both keep their saturation. The least room is given
-# with its condition and the figure that sets it.
+# The buffer input must stay 4 U_T inside the rails, where the devices
+# that drive it keep their saturation: the second stage and its load ahead
+# of a follower, the split's mirrors ahead of a driver. The least room is
+# given with its condition and the figure that sets it.
 proc ::apart::sizing::FollowerRoom {kit range} {
     variable headroom_factor
     set least {Inf {} {}}
@@ -575,17 +687,20 @@ proc ::apart::sizing::FollowerMargin {kit range} {
     lindex [FollowerRoom $kit $range] 0
 }
 
-# The device between vdd and a forced node, the NMOS follower's drain or
-# the PMOS follower's bias source, must keep 4 U_T as well. The node's
-# least room below vdd is given with its condition.
-proc ::apart::sizing::NodeRoom {kit prediction loop} {
+# The device between vdd and a forced node keeps a drain voltage of a
+# number of U_T: the NMOS follower 4 U_T, and a driver its own factor. The
+# node's least room below vdd is given with its condition.
+proc ::apart::sizing::NodeRoom {kit prediction loop {factor {}}} {
     variable headroom_factor
+    if {$factor eq {}} {
+        set factor $headroom_factor
+    }
     set node v[string tolower $loop]
     set least {Inf {}}
     foreach condition [::apart::kit::conditions $kit] {
         set cond [Condition $condition]
         set name [dict get $cond name]
-        set limit [expr {$headroom_factor * [::apart::fit::thermal_voltage [dict get $cond temp]]}]
+        set limit [expr {$factor * [::apart::fit::thermal_voltage [dict get $cond temp]]}]
         dict for {point core} [dict get $prediction $name points] {
             set room [expr {[dict get $cond vdd] - $limit - [dict get $core nodes $node]}]
             if {$room < [lindex $least 0]} {
@@ -596,10 +711,9 @@ proc ::apart::sizing::NodeRoom {kit prediction loop} {
     return $least
 }
 
-# the follower of a loop as the messages name it
+# the buffer of a loop as the messages name it
 proc ::apart::sizing::FollowerName {kit loop geometry} {
-    set kind [expr {[::apart::kit::follower_role $kit] eq "pfollower" ? "PMOS follower" : "follower"}]
-    return "$kind $loop ([join $geometry /])"
+    return "[::apart::kit::buffer_role $kit] $loop ([join $geometry /])"
 }
 
 # the failed trial nearest to feasible, with its device, condition and
@@ -616,10 +730,13 @@ proc ::apart::sizing::Nearest {trials inversion_limit} {
         }
     }
     if {$nearest ne {}} {
-        lassign [dict get $nearest short] device condition figure
-        return [format "the nearest, W/L %s with I_c %d/8, leaves %s %.3f V short of 4 U_T at %s, figure %s" \
+        lassign [dict get $nearest short] device condition figure factor
+        if {$factor eq {}} {
+            set factor $::apart::sizing::headroom_factor
+        }
+        return [format "the nearest, W/L %s with I_c %d/8, leaves %s %.3f V short of %g U_T at %s, figure %s" \
             [join [dict get $nearest translinear] /] [dict get $nearest standing_units] $device \
-            [expr {-[dict get $nearest room]}] $condition $figure]
+            [expr {-[dict get $nearest room]}] $factor $condition $figure]
     }
     foreach trial $trials {
         if {$nearest eq {} || [dict get $trial inversion] < [dict get $nearest inversion]} {
@@ -633,13 +750,14 @@ proc ::apart::sizing::Nearest {trials inversion_limit} {
 
 # The choices of the model stage: the translinear geometry and the standing
 # current of least predicted error among those that keep weak inversion and
-# leave each follower and each node room at every condition, then each
-# loop's follower. The followers are those of the kit's follower role.
+# leave each buffer and each node room at every condition, then each
+# loop's buffer, of the kit's buffer role.
 proc ::apart::sizing::Choose {kit devices design} {
     variable inversion_limit
     variable standing_choices
-    set role [::apart::kit::follower_role $kit]
-    set source [expr {$role eq "pfollower" ? "MB" : "MF"}]
+    variable headroom_factor
+    variable driver_factor
+    set role [::apart::kit::buffer_role $kit]
     set trials {}
     set best {}
     foreach geometry [dict get $kit candidates translinear] {
@@ -658,11 +776,11 @@ proc ::apart::sizing::Choose {kit devices design} {
             set room Inf
             set short {}
             foreach loop {P N D} {
-                set margin {-Inf {} {}}
+                set margin {}
                 foreach candidate [dict get $kit candidates $role] {
                     set range [FollowerRange $kit $devices $trial $prediction $loop $candidate]
                     set found [FollowerRoom $kit $range]
-                    if {[lindex $found 0] > [lindex $margin 0]} {
+                    if {$margin eq {} || [lindex $found 0] > [lindex $margin 0]} {
                         set margin [concat $found [list $candidate]]
                     }
                 }
@@ -670,10 +788,19 @@ proc ::apart::sizing::Choose {kit devices design} {
                     lassign $margin room condition figure candidate
                     set short [list [FollowerName $kit $loop $candidate] $condition $figure]
                 }
-                lassign [NodeRoom $kit $prediction $loop] least condition
+                if {$role eq "driver"} {
+                    set factor $driver_factor
+                    set device MO$loop
+                    set figure driver_drain_v
+                } else {
+                    set factor $headroom_factor
+                    set device MF$loop
+                    set figure node_top_v
+                }
+                lassign [NodeRoom $kit $prediction $loop $factor] least condition
                 if {$least < $room} {
                     set room $least
-                    set short [list $source$loop $condition node_top_v]
+                    set short [list $device $condition $figure $factor]
                 }
             }
             set feasible [expr {$inversion <= $inversion_limit && $room >= 0.0}]
@@ -686,11 +813,11 @@ proc ::apart::sizing::Choose {kit devices design} {
         }
     }
     if {$best eq {}} {
-        return -code error "no translinear candidate and standing current keep I/I_spec <= $inversion_limit and a follower in range at every condition; [Nearest $trials $inversion_limit]"
+        return -code error "no translinear candidate and standing current keep I/I_spec <= $inversion_limit and a $role in range at every condition; [Nearest $trials $inversion_limit]"
     }
     lassign $best design error area prediction
 
-    # each loop's follower: the candidate with the most room
+    # each loop's buffer: the candidate with the most room
     foreach loop {P N D} {
         set chosen {}
         foreach candidate [dict get $kit candidates $role] {
@@ -707,12 +834,72 @@ proc ::apart::sizing::Choose {kit devices design} {
     list $design $prediction $trials
 }
 
-# The follower of each loop chosen again with the model's input range moved
-# by what the operating points show: the second stage's drain is the
-# follower's input, and its load holds vdd less that input.
+# The cascode bias device: the one of least V_SG among the kit's
+# translinear cascode candidates, the cascode itself apart, that holds every
+# translinear V_SD of the drain model 4 U_T or more at every grid point, out
+# pin end and condition. It returns {geometry least} with the least room
+# over 4 U_T of the chosen one.
+proc ::apart::sizing::ChooseCascodeBias {kit devices design} {
+    variable headroom_factor
+    variable out_range
+    set trials {}
+    foreach candidate [dict get $kit candidates tcascode] {
+        lassign $candidate w l
+        if {$w == [dict get $design tcascode w] && $l == [dict get $design tcascode l]} {
+            continue
+        }
+        set trial [dict replace $design cascode_bias [dict create w $w l $l]]
+        set least Inf
+        set drive -Inf
+        foreach condition [::apart::kit::conditions $kit] {
+            set cond [Condition $condition]
+            set name [dict get $cond name]
+            set limit [expr {$headroom_factor * [::apart::fit::thermal_voltage [dict get $cond temp]]}]
+            set parts [drain_parts $devices $name $kit $trial]
+            set drive [expr {max($drive, [::apart::fit::vgs_at [dict get $parts bias] 100e-9 0.6])}]
+            foreach point [grid $kit] {
+                foreach out $out_range {
+                    if {[catch {drain_point $parts $trial [dict get $cond vdd] {*}$point $out} core]} {
+                        set least -Inf
+                        continue
+                    }
+                    dict for {device drain} [dict get $core drains] {
+                        set least [expr {min($least, $drain - $limit)}]
+                    }
+                }
+            }
+        }
+        lappend trials [list $candidate $least $drive]
+    }
+    PickBias $trials
+}
+
+# the {geometry least} of least drive among {geometry least drive} trials
+# whose least room is not negative
+proc ::apart::sizing::PickBias {trials} {
+    if {![llength $trials]} {
+        return -code error "no cascode bias candidate besides the cascode itself"
+    }
+    set best {}
+    foreach trial $trials {
+        lassign $trial candidate least drive
+        if {$least >= 0 && ($best eq {} || $drive < [lindex $best 2])} {
+            set best $trial
+        }
+    }
+    if {$best eq {}} {
+        set nearest [lindex [lsort -real -decreasing -index 1 $trials] 0]
+        return -code error [format "no cascode bias candidate holds every translinear V_SD at 4 U_T; the nearest, W/L %s, leaves %.3f V short" \
+            [join [lindex $nearest 0] /] [expr {-[lindex $nearest 1]}]]
+    }
+    list [lindex $best 0] [lindex $best 1]
+}
+
+# The buffer of each loop chosen again with the model's input range moved
+# by what the operating points show at the buffer's input net.
 proc ::apart::sizing::Refollow {kit devices design prediction operating points} {
     set changed 0
-    foreach loop {P N D} {
+    foreach loop {P N D} position {3 4 5} {
         set chosen [dict get $design loops $loop follower]
         set model [dict get $design loops $loop follower_range]
         set offsets {}
@@ -722,19 +909,15 @@ proc ::apart::sizing::Refollow {kit devices design prediction operating points} 
             set low Inf
             set high -Inf
             dict for {index values} [dict get $operating $name] {
-                dict for {instance vds} [dict get $values devices] {
-                    if {[regexp "^XMS$loop\(_\\d+\)?\$" $instance]} {
-                        set low [expr {min($low, abs($vds))}]
-                    } elseif {[regexp "^XML$loop\(_\\d+\)?\$" $instance]} {
-                        set high [expr {max($high, [dict get $cond vdd] - abs($vds))}]
-                    }
-                }
+                set input [lindex [dict get $values nodes] $position]
+                set low [expr {min($low, $input)}]
+                set high [expr {max($high, $input)}]
             }
             lassign [dict get $model $name] model_low model_high
             dict set offsets $name [list [expr {$low - $model_low}] [expr {$high - $model_high}]]
         }
         set best {}
-        foreach candidate [dict get $kit candidates [::apart::kit::follower_role $kit]] {
+        foreach candidate [dict get $kit candidates [::apart::kit::buffer_role $kit]] {
             set range [FollowerRange $kit $devices $design $prediction $loop $candidate]
             dict for {name ends} $range {
                 lassign $ends low high
@@ -954,7 +1137,8 @@ proc ::apart::sizing::GainSides {kit design passives gains} {
 
 # Transistors of the netlist that must stay in saturation, with the points
 # at which each is active: the rectifier branch conducts only where v > u.
-# The unit names every transistor M and nothing else.
+# The drivers are listed as such and held to their own drain limit. The
+# unit names every transistor M and nothing else.
 proc ::apart::sizing::Saturated {geometry} {
     set result {}
     foreach {instance model nets params} [::apart::netlist::instances $geometry] {
@@ -967,12 +1151,20 @@ proc ::apart::sizing::Saturated {geometry} {
         }
         set name [string range $instance 1 end]
         set when any
-        if {[regexp {^MC?(PSZ|R|RP|RN)(_\d+)?$} $name] || $drain eq "z"} {
+        if {[regexp {^MO[PND](_\d+)?$} $name]} {
+            set when driver
+        } elseif {[regexp {^MC?(PSZ|R|RP|RN)(_\d+)?$} $name] || $drain eq "z"} {
             set when rectifying
         }
         lappend result $instance $model $when
     }
     return $result
+}
+
+# the driver of least V_SD among {device value} entries, with its limit
+proc ::apart::sizing::WorstDriver {driven ut} {
+    variable driver_factor
+    worst [lmap entry $driven {dict merge $entry [dict create relation min limit [expr {$driver_factor * $ut}]]}]
 }
 
 # Whether an instance of the netlist is a translinear device. The name
@@ -981,18 +1173,20 @@ proc ::apart::sizing::translinear_instance {instance} {
     regexp {^XM(P|N|D|1|2|3A|3B)(_\d+)?$} $instance
 }
 
-# starting voltages of the nodes and follower inputs at one point
+# starting voltages of the nodes and buffer inputs at one point
 proc ::apart::sizing::Nodesets {kit devices design prediction name point} {
     lassign $point u v d
     set nodes [dict get $prediction $name points [list $u $v $d] nodes]
+    set role [::apart::kit::buffer_role $kit]
+    set vdd [lindex [lsearch -inline -index 0 [::apart::kit::conditions $kit] $name] 2]
     set result {}
-    foreach loop {P N D} {
+    foreach loop {P N D} input [::apart::simulate::buffer_inputs $kit] {
         set low [string tolower $loop]
-        set source [dict get $nodes v$low]
-        set follower [device $devices $name $kit [::apart::kit::follower_role $kit] [dict get $design loops $loop follower]]
+        set node [dict get $nodes v$low]
+        set buffer [device $devices $name $kit $role [dict get $design loops $loop follower]]
         set bias [expr {[dict get $design loops $loop bias] * [dict get $design ibias]}]
-        dict set result v$low $source
-        dict set result y$low [follower_gate $follower $bias $source]
+        dict set result v$low $node
+        dict set result $input [buffer_input $role $buffer $bias $node $vdd]
     }
     return $result
 }
@@ -1120,6 +1314,8 @@ proc ::apart::sizing::size {kit devices passives directory {overrides {}}} {
     set design [dict merge [design_defaults] $overrides]
     dict set design resistance [expr {[dict get $design resistor l] * [dict get $passives nominal ohms_per_um]}]
     lassign [Choose $kit $devices $design] design prediction trials
+    lassign [ChooseCascodeBias $kit $devices $design] bias bias_room
+    dict set design cascode_bias [dict create w [lindex $bias 0] l [lindex $bias 1]]
 
     # eq. 32 and 36 before the long runs, which a missing sweep would waste
     set mismatch [::apart::mismatch::bounds $kit $devices $design]
@@ -1232,15 +1428,17 @@ proc ::apart::sizing::size {kit devices passives directory {overrides {}}} {
         set caps [::apart::fit::caps_at $translinear [dict get $entry largest]]
         check figures translinear $name eq15_ratio [expr {2.0 * $cap / [dict get $caps cgg]}] min $parasitic_ratio
 
-        # followers in range
+        # buffers in range
+        set role [::apart::kit::buffer_role $kit]
         foreach loop {P N D} {
             lassign [dict get $design loops $loop follower_range $name] low high
-            check figures "follower $loop" $name input_low_v $low min $limit
-            check figures "follower $loop" $name input_top_v [expr {[dict get $cond vdd] - $high}] min $limit
+            check figures "$role $loop" $name input_low_v $low min $limit
+            check figures "$role $loop" $name input_top_v [expr {[dict get $cond vdd] - $high}] min $limit
         }
 
         # saturation, supply and the shared drain voltage from the operating points
         set headroom {}
+        set driven {}
         set supply 0.0
         set drains {}
         set op [dict get $operating $name]
@@ -1252,6 +1450,10 @@ proc ::apart::sizing::size {kit devices passives directory {overrides {}}} {
                     continue
                 }
                 set vds [dict get $values devices $instance]
+                if {$when eq "driver"} {
+                    lappend driven [dict create device [string range $instance 1 end] value [expr {abs($vds)}]]
+                    continue
+                }
                 lappend headroom [dict create device [string range $instance 1 end] value [expr {abs($vds)}]]
                 if {[translinear_instance $instance]} {
                     lappend drains [expr {abs($vds)}]
@@ -1260,6 +1462,10 @@ proc ::apart::sizing::size {kit devices passives directory {overrides {}}} {
         }
         set item [worst [lmap h $headroom {dict merge $h [dict create relation min limit $limit]}]]
         check figures [dict get $item device] $name saturation_v [dict get $item value] min $limit
+        if {[llength $driven]} {
+            set item [WorstDriver $driven $ut]
+            check figures [dict get $item device] $name driver_drain_v [dict get $item value] min [dict get $item limit]
+        }
         check figures unit $name supply_a $supply max $supply_limit
         dict set report $name drains [list [::tcl::mathfunc::min {*}$drains] [::tcl::mathfunc::max {*}$drains]]
         dict set report $name supply $supply
@@ -1304,12 +1510,21 @@ proc ::apart::sizing::size {kit devices passives directory {overrides {}}} {
         set cross1 [expr {2.0 * $scale * [dict get $f1 p] * [dict get $f1 n] / [dict get $f1 divisor]}]
         set cross2 [expr {2.0 * $scale * [dict get $f2 p] * [dict get $f2 n] / [dict get $f2 divisor]}]
         set cross_low [expr {min($cross1, $cross2)}]
-        set node_x3 [::apart::fit::vgs_at [device $devices $name $kit nmirror [dict get $design cross bottom]] $cross_low]
-        lappend times "cross x3" [NodeTime $devices $name $kit x3 [list \
-            nmirror [dict get $design cross bottom] 2 1.0 \
-            follower [dict get $design cross top] 1 1.0] \
-            [list follower [dict get $design cross top] 1 $node_x3 \
-                tcascode [dict get $design tcascode] 4 [expr {$vdd - $node_x3}]] \
+        if {[::apart::kit::buffer_role $kit] eq "driver"} {
+            set node_x3 [::apart::fit::vgs_at [device $devices $name $kit nmirror [dict get $design static bottom]] $cross_low 0.15]
+        } else {
+            set node_x3 [::apart::fit::vgs_at [device $devices $name $kit nmirror [dict get $design cross bottom]] $cross_low]
+        }
+        if {[::apart::kit::buffer_role $kit] eq "driver"} {
+            set static [dict get $design static]
+            set gates [list nmirror [dict get $static bottom] 2 1.0 ncascode [dict get $static top] 2 1.0]
+            set diode [list ncascode [dict get $static top] 1 $node_x3]
+        } else {
+            set gates [list nmirror [dict get $design cross bottom] 2 1.0 follower [dict get $design cross top] 1 1.0]
+            set diode [list follower [dict get $design cross top] 1 $node_x3]
+        }
+        lappend times "cross x3" [NodeTime $devices $name $kit x3 $gates \
+            [concat $diode [list tcascode [dict get $design tcascode] 4 [expr {$vdd - $node_x3}]]] \
             $cross_low $cross_low [expr {max($cross1, $cross2)}] $ut]
         # The assertion takes the devices' capacitance, which the sizing
         # sets. The wire load comes from the extraction of an earlier layout
@@ -1343,7 +1558,7 @@ proc ::apart::sizing::size {kit devices passives directory {overrides {}}} {
             [lmap {node values} $times {lindex $values 2}] [lmap {node values} $times {lindex $values 3}]]
     }
 
-    dict create design $design geometry $geometry figures $figures prediction $prediction \
+    dict create design $design geometry $geometry figures $figures prediction $prediction bias_room $bias_room \
         trials $trials candidates $candidates element $element report $report \
         errors [DrainErrors $kit $devices $design] corners [Corners $kit] mismatch $mismatch \
         standing [lmap d [list [dict get $kit divisor_current min] [dict get $kit divisor_current max]] {

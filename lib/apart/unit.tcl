@@ -46,10 +46,14 @@ proc ::apart::unit::geometry {kit design {cell sqdiv}} {
     set records {}
     set units [dict get $design units]
 
-    # bias from ibias for the PMOS loads of the second stages
+    # bias from ibias for the PMOS loads of the second stages, which only
+    # the follower has
+    set role [::apart::kit::buffer_role $kit]
     Composite BI static ibias ibias 1 bias
-    Composite BL static ibias vbl 1 bias
-    Add MPL [dict get $models pmirror] {vbl vbl vdd vdd} [dict get $design load] bias
+    if {$role eq "follower"} {
+        Composite BL static ibias vbl 1 bias
+        Add MPL [dict get $models pmirror] {vbl vbl vdd vdd} [dict get $design load] bias
+    }
 
     # The cascode bias of the translinear devices follows the divisor, so
     # that at every divisor the drains span only that point's currents.
@@ -90,14 +94,17 @@ proc ::apart::unit::geometry {kit design {cell sqdiv}} {
     Composite PDP pref dr xp [dict get $design standing_units] split
     Composite PDN pref dr xn [dict get $design standing_units] split
 
-    # The forced loops: the forced device and its cascode, an NMOS mirror
-    # into x, a common-source second stage with Miller compensation, and a
-    # follower on the node. A native NMOS follower has its bias sunk by
-    # NMOS units from ibias. A PMOS follower has its bulk at the node and
-    # its bias sourced by PMOS units from vbl.
+    # The forced loops: the forced device and its cascode and an NMOS
+    # mirror into x. A native NMOS follower takes the node from a
+    # common-source second stage with Miller compensation. A kit without a
+    # native device has the node driven from x by a PMOS common-source
+    # driver, whose V_SD is the node's room below vdd, with the Miller
+    # network across it, and its bias sunk by composite NMOS units from
+    # ibias, whose single bottoms would copy twice the current at the
+    # node's drain voltage on SG13G2. The follower's bias is sunk by single
+    # NMOS units.
     set translinear [dict get $design translinear]
     set tcascode [dict get $design tcascode]
-    set role [::apart::kit::follower_role $kit]
     foreach loop {P N D} {
         set low [string tolower $loop]
         set spec [dict get $design loops $loop]
@@ -105,16 +112,21 @@ proc ::apart::unit::geometry {kit design {cell sqdiv}} {
         Add MC$loop [dict get $models tcascode] [list q$low vcb f$low vdd] $tcascode core
         Composite Q$loop loop q$low q$low [dict get $spec ratio] loop$low
         Composite Z$loop loop q$low x$low 1 loop$low
-        Add MS$loop [dict get $models nmirror] [list y$low x$low vss vss] [dict get $design stage] loop$low [dict get $units stage]
-        Add ML$loop [dict get $models pmirror] [list y$low vbl vdd vdd] [dict get $design load] loop$low [dict get $spec load]
         set side [dict get $spec miller]
-        Add CC$loop [dict get $models capacitor] [list r$low x$low] [dict create w $side l $side] miller
-        Add RZ$loop [dict get $models resistor] [list r$low y$low vss] [dict create l [dict get $design zero]] miller
-        if {$role eq "pfollower"} {
-            Add MF$loop [dict get $models pfollower] [list vss y$low v$low v$low] [dict get $spec follower] follow
-            Add MB$loop [dict get $models pmirror] [list v$low vbl vdd vdd] [dict get $design load] follow [dict get $spec bias]
+        if {$role eq "driver"} {
+            Add CC$loop [dict get $models capacitor] [list r$low x$low] [dict create w $side l $side] miller
+            Add RZ$loop [dict get $models resistor] [list r$low v$low vss] [dict create l [dict get $design zero]] miller
+            Add MO$loop [dict get $models driver] [list v$low x$low vdd vdd] [dict get $spec follower] follow
         } else {
+            Add MS$loop [dict get $models nmirror] [list y$low x$low vss vss] [dict get $design stage] loop$low [dict get $units stage]
+            Add ML$loop [dict get $models pmirror] [list y$low vbl vdd vdd] [dict get $design load] loop$low [dict get $spec load]
+            Add CC$loop [dict get $models capacitor] [list r$low x$low] [dict create w $side l $side] miller
+            Add RZ$loop [dict get $models resistor] [list r$low y$low vss] [dict create l [dict get $design zero]] miller
             Add MF$loop [dict get $models follower] [list vdd y$low v$low vss] [dict get $spec follower] follow
+        }
+        if {$role eq "driver"} {
+            Composite B$loop static ibias v$low [dict get $spec bias] follow
+        } else {
             Add MB$loop [dict get $models nmirror] [list v$low ibias vss vss] [dict get $design static bottom] follow [dict get $spec bias]
         }
     }
@@ -129,12 +141,19 @@ proc ::apart::unit::geometry {kit design {cell sqdiv}} {
         }
     }
 
-    # cross-term mirror: a native top holds the diode near the middle of the
-    # out pin's range
+    # Cross-term mirror. A native top holds the diode's bottom near the
+    # middle of the out pin's range. A kit without one, whose forced nodes
+    # have drivers, takes composite units on both sides, whose tops hold
+    # both bottoms at a few U_T wherever the out pin sits.
     set cross [dict get $design cross]
-    Add MX [dict get $models nmirror] {xm x3 vss vss} [dict get $cross bottom] cross
-    Add MXT [dict get $models follower] {x3 x3 xm vss} [dict get $cross top] cross
-    Add MXO [dict get $models nmirror] {out x3 vss vss} [dict get $cross bottom] cross
+    if {$role eq "driver"} {
+        Composite X static x3 x3 1 cross
+        Composite XO static x3 out 1 cross
+    } else {
+        Add MX [dict get $models nmirror] {xm x3 vss vss} [dict get $cross bottom] cross
+        Add MXT [dict get $models follower] {x3 x3 xm vss} [dict get $cross top] cross
+        Add MXO [dict get $models nmirror] {out x3 vss vss} [dict get $cross bottom] cross
+    }
 
     # Gate networks: every instance brings one capacitor and one DC element
     # from each input, so that every network has the same time constant.

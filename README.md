@@ -1,6 +1,6 @@
 # Apart-Sizer
 
-Apart-Sizer is a Tcl sizing tool for weak-inversion translinear blocks on SKY130. It reads a one-page target dictionary for a kit, characterises the kit's devices in ngspice, sizes the block, checks the sized netlist in ngspice at every corner and crossing, and writes the netlist, the ngspice testbenches and a Magic layout script. Its first block is the two-quadrant squarer/divider unit of "A Micropower Current-Mode Euclidean Distance Calculator for Pattern Recognition" (Farshidi), section 3. The unit has a class-B split with a standing current proportional to the divisor, a cascode on every translinear device from one bias, and a two-stage loop with a native follower on every forced node. The design and its figures are in doc/design.rst, and the findings of the plan's reviews are in doc/design_review.rst.
+Apart-Sizer is a Tcl sizing tool for weak-inversion translinear blocks on SKY130. It reads a one-page target dictionary for a kit, characterises the kit's devices in ngspice, sizes the block, checks the sized netlist in ngspice at every corner and crossing, and writes the netlist, the ngspice testbenches and a Magic layout script. Its first block is the two-quadrant squarer/divider unit of "A Micropower Current-Mode Euclidean Distance Calculator for Pattern Recognition" (Farshidi), section 3. The unit has a class-B split with a standing current proportional to the divisor, a cascode on every translinear device from one bias, and a two-stage loop with a native follower on every forced node. On SG13G2, which has no native device, a PMOS common-source driver holds each forced node, and that unit stops at its sizing assertions in this release. The design and its figures are in doc/design.rst, and the findings of the plan's reviews are in doc/design_review.rst.
 
 ## Commands
 
@@ -10,13 +10,14 @@ Apart-Sizer is a Tcl sizing tool for weak-inversion translinear blocks on SKY130
 | `make test` | runs `make` and then the test suite, tests/all.tcl, which ends with the line "N passed, N failed" |
 | `make sqdiv_sky130` | builds the unit's layout into build/layout with Magic |
 | `make signoff` | runs `signoff run signoff/sqdiv_sky130.toml` |
+| `make sqdiv_sg13g2` | runs `bin/apart kits/sg13g2.tcl`, which stops at its assertions in this release (doc/design.rst, The unit on SG13G2) |
 | `bin/apart gauss SIGMA` | prints the coefficients a to e of the Gaussian generator's approximation at width SIGMA, from eq. 6 to 10 of "Low-voltage improved accuracy Gaussian function generator with fourth-order approximation" (Popa) |
 
 `make test` is the test command. Tests listed in tests/misses are known failures. They still run, they are printed by name, and they are not counted in the closing line.
 
 ## Tools
 
-The project needs Tcl 8.6 with tcltest, GNU make, ngspice, Magic, netgen, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff` judges the design and is never changed or re-implemented here. Its last line is its verdict, and only a last line of SIGNOFF PASS is signed off. A verdict of SIGNOFF OPEN means that everything that failed stands in signoff/pending, with its reason.
+The project needs Tcl 8.6 with tcltest, GNU make, ngspice, Magic, netgen, the sky130A and ihp-sg13g2 kits under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff` judges the design and is never changed or re-implemented here. Its last line is its verdict, and only a last line of SIGNOFF PASS is signed off. A verdict of SIGNOFF OPEN means that everything that failed stands in signoff/pending, with its reason.
 
 ## Outputs
 
