@@ -231,6 +231,54 @@ namespace eval ::apart::test::predict {
         format "predicted %.0f ns, simulated %.0f ns" $predicted $simulated
     } -result {}
 
+    # The forced nodes that the sizing stage predicts with every drain at one
+    # voltage, against the operating points of the sized netlist that the
+    # sizing stage ran at each corner, over the grid at both ends of the out
+    # pin's range. The room checks of the buffers rest on these nodes.
+    proc node_differences {} {
+        variable root
+        variable kit
+        variable devices
+        variable design
+        set prediction [::apart::sizing::Predict $kit $devices $design]
+        set points {}
+        foreach out $::apart::sizing::out_range {
+            foreach point [::apart::sizing::grid $kit] {
+                lappend points [concat $point $out]
+            }
+        }
+        set result {}
+        foreach name {tt ss ff} {
+            set path [file join $root build sky130 check operating op_$name.txt]
+            set channel [open $path]
+            set operating [::apart::simulate::parse_operating [read $channel] [llength $points] $path]
+            close $channel
+            set worst 0.0
+            dict for {index values} $operating {
+                lassign [lindex $points $index] u v d
+                set nodes [dict get $prediction $name points [list $u $v $d] nodes]
+                foreach node {vp vn vd} simulated [lrange [dict get $values nodes] 0 2] {
+                    set difference [expr {$simulated - [dict get $nodes $node]}]
+                    if {abs($difference) > abs($worst)} {
+                        set worst $difference
+                    }
+                }
+            }
+            lappend result $name [format %.3f $worst]
+        }
+        return $result
+    }
+
+    test predict-4.1 {predicted forced nodes within 20 mV of the sized netlist at tt, ss and ff} -body {
+        set far {}
+        foreach {name worst} [node_differences] {
+            if {abs($worst) > 0.02} {
+                lappend far $name $worst
+            }
+        }
+        return $far
+    } -result {}
+
     file delete -force $scratch
     cleanupTests
 }
