@@ -478,6 +478,63 @@ Each translinear device carries at most half of these currents, so I/I_spec stay
      - transfer and supply met, settling open (Results)
      - not simulated, the sizing stops before the netlist is written
 
+The calculator
+--------------
+
+The tool writes a first netlist of the nine-unit calculator, cells/sky130/edc.spice, with ``make`` from lib/apart/calculator.tcl. It has no benches or sign-off configuration yet, and its rows stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Role
+   * - units XU1 to XU9
+     - instances of sqdiv
+     - each unit takes u_k, v_k, its divisor pin d_k and its bias pin b_k, and drives the summing node sum
+   * - summing diode S and copy SP
+     - four composite NMOS units each (1/2 under 4/0.5)
+     - hold sum at one V_GS and copy I_D into the PMOS diode dp
+   * - divisor diode PD and copies PD1 to PD9, PO
+     - eight composite PMOS units each (0.42/12 under 4/0.5)
+     - ten equal copies of I_D into the divisor pins and the out pin
+   * - bias diode PB, copies PB1 to PB9 and floor PF1 to PF9
+     - four, four and one composite PMOS units
+     - ibias into each unit's bias pin, and a floor I_0 of ibias/4 into each divisor pin
+
+Operating points of this netlist with the sized sqdiv cell, run with ngspice outside the tool at each corner with ibias at 50 nA and the out pin at 0.4 V, gave these outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - eq. 6
+     - tt
+     - ff
+     - ss
+   * - all white against all black
+     - 600 nA
+     - 598 nA
+     - 592 nA
+     - 51 nA
+   * - a template against itself
+     - 0 nA
+     - 0.2 nA
+     - 5.7 nA
+     - -51 nA
+   * - one pixel apart
+     - 200 nA
+     - 184 nA
+     - 193 nA
+     - 54 nA
+   * - two pixels apart
+     - 283 nA
+     - 277 nA
+     - 277 nA
+     - -52 nA
+
+The summing node sat between 0.27 and 0.58 V at tt and ff. At ss the operating point lands in a state with I_D near zero, the PMOS divisor diode 0.1 V below vdd and the supply current of the wrong sign, and a 100 us transient from it stays there. Each unit then has only the floor of 12.5 nA as its divisor, far below the 200 nA that it is sized for. Why the units give no output there at -40 C was not examined. The floor or a start-up path must keep the units working at ss before the static bench is worth writing.
+
 Results
 -------
 

@@ -2,7 +2,7 @@ namespace eval ::apart {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-foreach file {kit wrdata fit characterise passives simulate unit mismatch sizing netlist benches layout gauss} {
+foreach file {kit wrdata fit characterise passives simulate unit mismatch sizing netlist benches layout gauss calculator} {
     source [file join [file dirname [file normalize [info script]]] $file.tcl]
 }
 
@@ -163,6 +163,8 @@ proc ::apart::main {kitfile} {
     set design [dict get $result design]
     set geometry [dict get $result geometry]
     ::apart::netlist::write $geometry [file join cells $name sqdiv.spice] $command [dict get $kit models scale]
+    ::apart::netlist::write [::apart::calculator::geometry $kit $design] [file join cells $name edc.spice] $command \
+        [dict get $kit models scale]
     ::apart::benches::write $kit $design [file join benches $name] $command
     if {[::apart::layout::draws $geometry]} {
         ::apart::layout::write $geometry [file join layout $name sqdiv.tcl]
