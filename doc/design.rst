@@ -370,7 +370,7 @@ Each forced node sits one translinear V_SG below vdd, and at ff with 85 C that i
 
 The native-topped cross-term diode holds its bottom device near the middle of the out pin's range. With an sg13_lv_nmos top the bottom sat at 0.05 V and the drain model predicted -7 to -22 nA at an exact match, and composite units on both sides bring that to 0.00 nA. The tool now chooses the cascode bias device as the one of least V_SG among the cascode candidates that keeps every translinear V_SD of the drain model at 4 U_T or more. On SKY130 that is the 1/5 device of the earlier releases. On SG13G2 the 1/5 device left 0.015 to 0.054 V, and 0.42/16 leaves at least 0.017 V above 4 U_T. The drain model's fixed-point steps swung without settling on the short SG13G2 devices (ln I of M2 still moved by 0.04 after its last step), and its cascode sources and currents are now roots found by false position, which move the SKY130 predictions by less than 0.1 pA.
 
-The unit is not signed off on SG13G2 in this release. ``bin/apart kits/sg13g2.tcl`` at this commit sizes every part and runs every check, and it stops at the assertions before it writes cells/sg13g2 and benches/sg13g2. Its message begins::
+The unit is not signed off on SG13G2 in this release. ``bin/apart kits/sg13g2.tcl`` at commit 8e5cd6a sizes every part and runs every check, and it stops at the assertions before it writes cells/sg13g2 and benches/sg13g2. Its message begins::
 
     apart: sizing assertion failed: MA at tt: saturation_v = 0.04461 against min 0.1035; unit at tt: supply_a = 3.784e-06 against max 3.5e-06; MXO at ss: saturation_v = 0.0329 against min 0.08037
 
@@ -424,7 +424,7 @@ The table compares the two kits from their characterisations, build/sky130/devic
      - 7374 ohm/um (res_xhigh_po_0p35)
      - 3241 ohm/um (rhigh, 0.5 um wide)
 
-Each translinear device carries at most half of these currents, so I/I_spec stays within 0.1 at the sized points. The next table compares the sizing of the two kits. The SKY130 figures come from the sizing report of ``make`` at commit 549d89d, whose choices this commit keeps, and the SG13G2 figures from the sizing report of ``bin/apart kits/sg13g2.tcl`` at this commit, which stops at the assertions above.
+Each translinear device carries at most half of these currents, so I/I_spec stays within 0.1 at the sized points. The next table compares the sizing of the two kits. The SKY130 figures come from the sizing report of ``make`` at commit 549d89d, whose choices commit 8e5cd6a keeps, and the SG13G2 figures from the sizing report of ``bin/apart kits/sg13g2.tcl`` at commit 8e5cd6a, which stops at the assertions above.
 
 .. list-table::
    :header-rows: 1
@@ -502,7 +502,7 @@ The tool writes a first netlist of the nine-unit calculator, cells/sky130/edc.sp
      - four, four and one composite PMOS units
      - ibias into each unit's bias pin, and a floor I_0 of ibias/4 into each divisor pin
 
-Operating points of this netlist with the sized sqdiv cell, run with ngspice outside the tool at each corner with ibias at 50 nA and the out pin at 0.4 V, gave these outputs.
+Operating points of this netlist as commit 0776c6a writes it, with the sized sqdiv cell, run with ngspice outside the tool at each corner with ibias at 50 nA and the out pin at 0.4 V, gave these outputs.
 
 .. list-table::
    :header-rows: 1
@@ -638,4 +638,4 @@ After a step of the divisor from 600 to 200 nA with v above u, the output takes 
 
 Mismatch of the unit was not simulated in this release. Only the translinear device was drawn, for the bounds of eq. 32 and 36 (Mismatch bounds).
 
-A clean-clone run of .ci/run at commit 8ac6d9f, with the characterisation and sizing from an empty build, the test suite, the layout, the check of the committed views and the sign-off run, took 973 s and 75 CPU-minutes on the 8-core development machine, which two other jobs shared at the time. The sign-off run took 374 s of that.
+A clean-clone run of .ci/run at commit 0776c6a, with the characterisation and sizing from an empty build, the test suite, the layout, the check of the committed views and both sign-off runs, took 980 s and 74 CPU-minutes on the 8-core development machine. The sign-off run of sqdiv_sky130 took 352 s of that, and that of sqdiv_sg13g2 1 s, because its benches do not exist yet.
