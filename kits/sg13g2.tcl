@@ -1,19 +1,19 @@
 # The kit has no native or low-threshold device, so sg13_lv_pmos takes the
 # PMOS roles that SKY130 fills with pfet_01v8_lvt, and sg13_lv_nmos takes
-# the NMOS cascodes of nfet_01v8_lvt and the top of the cross-term diode,
-# as the devices of least threshold that the kit has. An sg13_lv_nmos
-# follower would need its gate above vdd, and at ff, 85 C a forced node
-# sits within 0.06 V of vdd, which leaves no room for a bias source above
-# it. The forced nodes are therefore driven by common-source sg13_lv_pmos
-# drivers with NMOS bias sinks. The DC elements are rhigh at its default
-# width of 0.5 um, because its sheet resistance is five times that of rppd
-# (1360 against 260 ohm per square at res_typ), so a few megohms take a
-# fifth of the poly. The PSP and resistor models are OSDI devices, which
-# the start-up file of each build folder loads, and the cards take lengths
-# in metres. The mismatch sections of cornerMOSlv.lib give every instance
-# its own draw of threshold, mobility, width and length while its
-# parameter mm_ok is 1, which is the default, so the characterisation
-# gives mm_ok to every instance it places.
+# the NMOS cascodes of nfet_01v8_lvt, as the devices of least threshold
+# that the kit has. An sg13_lv_nmos follower would need its gate above
+# vdd, and at ff, 85 C a forced node sits within 0.06 V of vdd, which
+# leaves no room for a bias source above it. The forced nodes are
+# therefore driven by common-source sg13_lv_pmos drivers with NMOS bias
+# sinks. The DC elements are rhigh at its default width of 0.5 um, because
+# its sheet resistance is five times that of rppd (1360 against 260 ohm
+# per square at res_typ), so a few megohms take a fifth of the poly. The
+# PSP and resistor models are OSDI devices, which the start-up file of
+# each build folder loads, and the cards take lengths in metres. The
+# mismatch sections of cornerMOSlv.lib give every instance its own draw of
+# threshold, mobility, width and length while its parameter mm_ok is 1,
+# which is the default, so the characterisation gives mm_ok to every
+# instance it places.
 #
 # There is no SG13G2 layout yet, so the wiring entry repeats the SKY130
 # extraction of the unit's layout as an estimate of the wire load, on the

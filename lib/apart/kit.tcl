@@ -12,8 +12,8 @@ namespace eval ::apart::kit {
     variable transistor_roles {translinear tcascode nmirror ncascode pmirror pcascode follower}
 
     # A kit may name a PMOS driver for the forced nodes, in its devices and
-    # its candidates alike. The follower role then serves only the top of
-    # the cross-term diode.
+    # its candidates alike. The unit then places no follower, and the kit's
+    # follower role is only characterised.
     variable optional_roles {driver}
     variable passives {nominal high low}
 

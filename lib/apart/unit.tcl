@@ -117,16 +117,13 @@ proc ::apart::unit::geometry {kit design {cell sqdiv}} {
             Add CC$loop [dict get $models capacitor] [list r$low x$low] [dict create w $side l $side] miller
             Add RZ$loop [dict get $models resistor] [list r$low v$low vss] [dict create l [dict get $design zero]] miller
             Add MO$loop [dict get $models driver] [list v$low x$low vdd vdd] [dict get $spec follower] follow
+            Composite B$loop static ibias v$low [dict get $spec bias] follow
         } else {
             Add MS$loop [dict get $models nmirror] [list y$low x$low vss vss] [dict get $design stage] loop$low [dict get $units stage]
             Add ML$loop [dict get $models pmirror] [list y$low vbl vdd vdd] [dict get $design load] loop$low [dict get $spec load]
             Add CC$loop [dict get $models capacitor] [list r$low x$low] [dict create w $side l $side] miller
             Add RZ$loop [dict get $models resistor] [list r$low y$low vss] [dict create l [dict get $design zero]] miller
             Add MF$loop [dict get $models follower] [list vdd y$low v$low vss] [dict get $spec follower] follow
-        }
-        if {$role eq "driver"} {
-            Composite B$loop static ibias v$low [dict get $spec bias] follow
-        } else {
             Add MB$loop [dict get $models nmirror] [list v$low ibias vss vss] [dict get $design static bottom] follow [dict get $spec bias]
         }
     }
