@@ -368,7 +368,7 @@ kits/sg13g2.tcl targets the same unit on SG13G2 with the locked corners of signo
 
 Each forced node sits one translinear V_SG below vdd, and at ff with 85 C that is 0.06 V at the smallest term current. An sg13_lv_nmos follower would need its gate 0.17 to 0.23 V above vdd. A PMOS follower with a bias source above the node, the first attempt on this kit, left the source 0.062 V short of its 4 U_T at ff_low, and the sizing stopped at the follower choice. The driver stands between vdd and the node without needing saturation. Its V_SD is the node's room below vdd, and the tool holds that at 2 U_T or more (driver_factor in lib/apart/sizing.tcl), where a weak-inversion device carries 86 % of its saturated current and has an intrinsic gain (exp(V_SD/U_T) - 1)/n near five. The loop-gain runs measure the loops at those points, and the loops' gain margins are taken at the top of the sweep where the phase of the two-pole loop never reaches -180 degrees. The single NMOS sinks of SKY130 carried twice their current at the node's drain voltage on this kit, so the driver's sinks are composite units.
 
-The native-topped cross-term diode holds its bottom device near the middle of the out pin's range. With an sg13_lv_nmos top the bottom sat at 0.05 V and the drain model predicted -7 to -22 nA at an exact match, and composite units on both sides bring that to 0.00 nA. The tool now chooses the cascode bias device as the one of least V_SG among the cascode candidates that keeps every translinear V_SD of the drain model at 4 U_T or more. On SKY130 that is the 1/5 device of the earlier releases. On SG13G2 the 1/5 device left 0.015 to 0.054 V, and 0.42/16 leaves at least 0.017 V above 4 U_T. The drain model's fixed-point steps swung without settling on the short SG13G2 devices (ln I of M2 still moved by 0.04 after its last step), and its cascode sources and currents are now roots found by false position, which move the SKY130 predictions by less than 0.1 pA.
+The native-topped cross-term diode holds its bottom device near the middle of the out pin's range. A probe of the drain model at tt, run outside the tool while this change was written for the 7/0.25 device with I_c of 3/8 and the 0.42/16 cascode bias, shows the difference. With an sg13_lv_nmos top the bottom sat at the model's floor of 0.05 V, and the error at an exact match was -12.7 and -22.4 nA with the out pin at 0.2 and 0.6 V. With composite units on both sides it was 0.00 nA. The tool now chooses the cascode bias device as the one of least V_SG among the cascode candidates that keeps every translinear V_SD of the drain model at 4 U_T or more. On SKY130 that is the 1/5 device of the earlier releases. On SG13G2 the same probe gave a least translinear V_SD of 0.015 to 0.054 V with the 1/5 device at tt, ss, ff_low, ss_hot and ff_cold, and the sizing report of 8e5cd6a gives at least 0.017 V above 4 U_T with 0.42/16. The drain model's fixed-point steps swung without settling on the short SG13G2 devices. The SG13G2 sizing run before the change stopped with ln I of M2 still moving by 0.0406 after its last step, and its cascode sources and currents are now roots found by false position, which move the SKY130 predictions by less than 0.1 pA.
 
 The unit is not signed off on SG13G2 in this release. ``bin/apart kits/sg13g2.tcl`` at commit 8e5cd6a sizes every part and runs every check, and it stops at the assertions before it writes cells/sg13g2 and benches/sg13g2. Its message begins::
 
@@ -392,7 +392,7 @@ The failed figures of that run fall into three groups.
      - MOP at ff and ff_low
      - 0.052 and 0.056 V against 2 U_T, 0.062 V
 
-The composite units of SKY130 keep their bottoms saturated because the tops are nfet_01v8_lvt. With sg13_lv_nmos on both halves the bottom's V_DS is 0.03 to 0.14 V, found by an operating-point sweep of bottoms 0.42/1, 1/2 and 0.42/2 under tops 2/0.5 to 8/0.13 at 10, 50 and 150 nA over seven conditions, and no pair keeps 4 U_T at every condition. The NMOS units of SG13G2 need separate cascodes on a bias line. The supply is over its row by the drivers' sinks and the split, and the driver's drain at ff is 0.006 to 0.010 V below what the model of the sizing stage predicted. These stay open, and signoff/pending holds the three rows of sqdiv_sg13g2 with this reason.
+The composite units of SKY130 keep their bottoms saturated because the tops are nfet_01v8_lvt. With sg13_lv_nmos on both halves the bottom's V_DS is 0.03 to 0.14 V, found by an operating-point sweep of bottoms 0.42/1, 1/2 and 0.42/2 under tops 2/0.5 to 8/0.13 at 10, 50 and 150 nA over seven conditions, and no pair keeps 4 U_T at every condition. The NMOS units of SG13G2 need separate cascodes on a bias line. The supply is over its row by 0.13 to 0.55 uA, and where that goes was not broken down after the sinks were made composite. The operating points give the driver 0.052 and 0.056 V of drain at ff and ff_low, where the model of the sizing stage left it at least 0.067 V, and predict-4.1 shows node errors of the same kind on SKY130. These stay open, and signoff/pending holds the three rows of sqdiv_sg13g2 with this reason.
 
 The table compares the two kits from their characterisations, build/sky130/devices.tcl of ``make`` and build/sg13g2/devices.tcl of ``bin/apart kits/sg13g2.tcl``, both at commit 94c7100, for the translinear geometry of 8/0.25 um.
 
