@@ -1511,15 +1511,12 @@ proc ::apart::sizing::size {kit devices passives directory {overrides {}}} {
         set cross2 [expr {2.0 * $scale * [dict get $f2 p] * [dict get $f2 n] / [dict get $f2 divisor]}]
         set cross_low [expr {min($cross1, $cross2)}]
         if {[::apart::kit::buffer_role $kit] eq "driver"} {
-            set node_x3 [::apart::fit::vgs_at [device $devices $name $kit nmirror [dict get $design static bottom]] $cross_low 0.15]
-        } else {
-            set node_x3 [::apart::fit::vgs_at [device $devices $name $kit nmirror [dict get $design cross bottom]] $cross_low]
-        }
-        if {[::apart::kit::buffer_role $kit] eq "driver"} {
             set static [dict get $design static]
+            set node_x3 [::apart::fit::vgs_at [device $devices $name $kit nmirror [dict get $static bottom]] $cross_low 0.15]
             set gates [list nmirror [dict get $static bottom] 2 1.0 ncascode [dict get $static top] 2 1.0]
             set diode [list ncascode [dict get $static top] 1 $node_x3]
         } else {
+            set node_x3 [::apart::fit::vgs_at [device $devices $name $kit nmirror [dict get $design cross bottom]] $cross_low]
             set gates [list nmirror [dict get $design cross bottom] 2 1.0 follower [dict get $design cross top] 1 1.0]
             set diode [list follower [dict get $design cross top] 1 $node_x3]
         }
