@@ -222,7 +222,9 @@ The table holds the prediction against operating points of cells/sky130/sqdiv.sp
      - 3.87 and 3.16 nA
      - 2.39 and 1.17 nA
 
-The full-scale error of R14 is at most 2.7 nA. The predicted figure is 4.25 nA at tt and reaches 4.37 nA at ff_cold, so it is printed against that limit and not asserted in this release. The test sizing-11.5 holds it to the limit and is a listed miss. At full scale with the out pin at 0.2 V, the output sink runs at 0.2 V of V_DS while its diode runs at 0.52 V, and in the model its output conductance accounts for 1.7 nA of the 4.25 nA at tt. Evaluated with the sink's drain held at xm, the same model gives at most 2.51 nA at full scale over the sixteen conditions. The schematic does not bear this split out. A composite sink, which removes nearly all of the sink's drain dependence, lowered the simulated figure at tt by only 0.32 nA (Attempts), so the model overstates the sink's share. The composite also moves x3 and with it the drains of the M3 pair, and the split of the simulated error among the devices has not been measured.
+The full-scale error of R14 is at most 2.7 nA. The predicted figure is 4.25 nA at tt and reaches 4.37 nA at ff_cold, so it is printed against that limit and not asserted in this release. The test sizing-11.5 holds it to the limit and is a listed miss. At full scale with the out pin at 0.2 V, the output sink runs at 0.2 V of V_DS while its diode's drain xm sits at 0.49 V. The cross-term mirror's share of the error, the diode's current less the sink's, is 1.74 nA of the predicted 4.25 nA at tt and 1.43 nA of the simulated 3.33 nA, and predict-2.4 holds the two within 0.5 nA. Evaluated with the sink's drain held at xm, the same model gives at most 2.51 nA at full scale over the sixteen conditions. The rest of the error is the translinear residual, whose breakdown is in Attempts.
+
+The sizing stage also prints the transfer error of its own operating points of the sized netlist, the largest over the 54 bench points at each condition, against the row's 6 nA. It is not asserted. In the sizing report of ``make`` at the commit that added it, it is at most 5.85 nA at tt, ss and ff, and reaches -7.38 and -7.42 nA at fs_hot_low and fs_hot_high, both at (300, 100, 200) nA with the out pin at 0.6 V. The test sizing-11.7 holds every condition to the row and is a listed miss. The sign-off run covers the three corners only, and the crossing runs stand in signoff/pending (corners:*).
 
 The predicted settling of the step bench takes the P loop at the step's final point as one pole of time constant 1 / (2 pi f_c), from the loop-gain run there. The output goes as the square of the input difference, so the 2 % band of the output is a 1 % band of the difference. The other node times on the path, with their wire load, add in quadrature and their slew times add. The table compares the prediction with the step bench.
 
@@ -628,6 +630,46 @@ The full-scale figure of R14 was tried four times on netlist variants written by
      - 1.02 %
 
 No variant meets 2.7 nA at all three corners, and the two closest miss the transfer row at ff. The error moves by 1.2 to 2.2 nA as the out pin goes from 0.2 to 0.6 V in every variant, and its offset follows the balance between the drains of the forced devices, which sit at the loop mirrors, and those of the output devices. Lengthening only the output cascodes drives the ff error to -3.7 nA, and lengthening all of them leaves ss at +2.8 nA. The best figure is 2.82 nA, at ss in the last variant. None of the variants was kept, and the full-scale row stays unasserted.
+
+The error of this release was then broken down by operating points of cells/sky130/sqdiv.spice and of hand-edited copies, run with the tool's model header at the sixteen conditions with the out pin at 0.2 and 0.6 V. Each decomposition reads the currents of MP, MN, MD, the output terms and the sink. The translinear part is each term against the square law of the simulated forced currents, together with the error of those forced currents. The mirror part is the M3 pair's current less the sink's. The table gives the release at the out pin's low end, where the error is largest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and point (I_u, I_v, I_D)
+     - translinear part
+     - cross-term mirror
+     - full_scale error
+   * - tt, (300, 100, 600) nA
+     - 1.90 nA
+     - 1.43 nA
+     - 3.33 nA
+   * - tt, (100, 300, 600) nA
+     - 2.07 nA
+     - 1.25 nA
+     - 3.32 nA
+   * - ss, (300, 100, 600) nA
+     - 2.00 nA
+     - 1.64 nA
+     - 3.64 nA
+   * - ss, (100, 300, 600) nA
+     - 2.76 nA
+     - 1.21 nA
+     - 3.97 nA
+   * - ff, (300, 100, 600) nA
+     - -0.18 nA
+     - 1.42 nA
+     - 1.25 nA
+   * - ff, (100, 300, 600) nA
+     - 0.12 nA
+     - 1.35 nA
+     - 1.47 nA
+
+At tt, ss and ff the mirror part falls to -0.25 to -0.82 nA with the out pin at 0.6 V, so it carries most of the out-pin dependence. The composite sink with a 1/1 top kept 1.10 nA of it at tt. Longer tops removed it, which points to the tops' drain-induced shift, passed on to bottoms that sit near 3 U_T.
+
+The fifth attempt made both sides of the cross-term mirror composite with long tops, 0.42/6 bottoms under 8/4 nfet_01v8 tops. The mirror part fell to at most 0.30 nA at every condition, and the full-scale error to at most 2.39 nA at fifteen of the sixteen conditions. At ss it is 2.86 nA at (100, 300, 600) nA, where the translinear part alone is 2.76 nA. The variant also breaks the headroom assertion, because the sink's top runs at 0.046 to 0.10 V of V_DS with the out pin at 0.2 V, against 4 U_T. A sink of two stacked devices cannot hold 4 U_T on each at 0.2 V and 85 C, and the single sinks tried at tt, ss and ff (0.42/6, 0.42/12, 1/6, 1/12 and 2/20, on both sides) left the mirror part at 0.61 to 1.64 nA at ss.
+
+The translinear part comes mostly from the cascode law. A probe that held every translinear drain at one voltage by ideal sources (vdd - 0.15, 0.25 and 0.4 V), passing each device's current on to its cascode's drain, lowered the translinear part to 0.46 to 1.44 nA at tt and ss. The probe does not separate the remainder, which is taken to be the curvature of the devices' law between the forced and the output currents. The full-scale row therefore needs both a sink that does not follow the out pin within the headroom assertion and translinear drains held equal beyond a shared cascode bias, and neither fits this release's topology at its supply. The best figure stays 2.82 nA at ss (the fourth variant).
 
 Known weaknesses
 ----------------

@@ -129,7 +129,7 @@ The first unit missed its three binding rows. Runs of its netlist located the ca
      - The V_X line of the sizing report, and the transfer bench with the out pin at both ends of its range.
    * - R14
      - The unit's row does not fit the calculator at full scale.
-     - The sizing stage predicts the error at the two full-scale points with every drain at its own voltage and prints it against 2.7 nA at every condition. It is not asserted, because the unit misses it (4.25 nA at tt), and four netlist variants did not bring the schematic under 2.7 nA at all three corners (doc/design.rst, Attempts).
+     - The sizing stage predicts the error at the two full-scale points with every drain at its own voltage and prints it against 2.7 nA at every condition. It is not asserted, because the unit misses it (4.25 nA at tt), and five netlist variants did not bring the schematic under 2.7 nA at all three corners (doc/design.rst, Attempts, which also breaks the error down into its translinear and mirror parts).
      - The full-scale line of the sizing report, full_scale_na of the transfer bench, and the listed miss sizing-11.5.
    * - R15
      - The class-AB split is slower, not faster.

@@ -135,6 +135,12 @@ namespace eval ::apart::test::predict {
         full {300e-9 100e-9 600e-9}
     }
 
+    # the M3 pair into the cross-term diode, and the sink at the out pin
+    variable mirror_instances {
+        XM3A translinear XM3A_2 translinear XM3B translinear XM3B_2 translinear
+        XMXO nmirror
+    }
+
     proc bench_errors {} {
         variable root
         variable kit
@@ -142,6 +148,7 @@ namespace eval ::apart::test::predict {
         variable devices
         variable scratch
         variable bench_points
+        variable mirror_instances
         set condition [lindex [::apart::kit::conditions $kit] 0]
         set decks {}
         dict for {name point} $bench_points {
@@ -154,7 +161,12 @@ namespace eval ::apart::test::predict {
                 "iu source u $u" "iv source v $v" "id source d $d" \
                 "ib source ibias [dict get $design ibias]" "vout out 0 0.2" \
                 .control "set num_threads=1" op \
-                "echo output \$&i(vout) > [file join $scratch bench_$name.txt]" .endc .end
+                "echo output \$&i(vout) > [file join $scratch bench_$name.txt]"
+            foreach {instance role} $mirror_instances {
+                set model [dict get $kit devices $role]
+                lappend lines "echo $instance \$&@m.x1.[string tolower $instance].m$model\[id\] >> [file join $scratch bench_$name.txt]"
+            }
+            lappend lines .endc .end
             dict set decks bench_$name [join $lines \n]
         }
         ::apart::sizing::RunDecks $decks $scratch
@@ -169,8 +181,19 @@ namespace eval ::apart::test::predict {
             }
             lassign $point u v d
             set simulated [expr {[dict get $values output] - ($u - $v) * ($u - $v) / $d}]
-            set predicted [dict get [::apart::sizing::drain_point $parts $design [lindex $condition 2] $u $v $d 0.2] error]
-            dict set result $name [list [format %.2f [expr {$predicted * 1e9}]] [format %.2f [expr {$simulated * 1e9}]]]
+            set model [::apart::sizing::drain_point $parts $design [lindex $condition 2] $u $v $d 0.2]
+            dict set result $name [list [format %.2f [expr {[dict get $model error] * 1e9}]] [format %.2f [expr {$simulated * 1e9}]]]
+
+            # the cross-term mirror's share: what the diode takes less what the sink copies
+            set share 0.0
+            foreach {instance role} $mirror_instances {
+                if {![dict exists $values $instance] || ![string is double -strict [dict get $values $instance]]} {
+                    return -code error "no $instance in [file join $scratch bench_$name.txt]"
+                }
+                set current [expr {abs([dict get $values $instance])}]
+                set share [expr {$instance eq "XMXO" ? $share - $current : $share + $current}]
+            }
+            dict set result mirror_$name [list [format %.2f [expr {[dict get $model mirror] * 1e9}]] [format %.2f [expr {$share * 1e9}]]]
         }
         return $result
     }
@@ -197,6 +220,13 @@ namespace eval ::apart::test::predict {
 
     test predict-2.3 {predicted error at full scale (300, 100, 600) nA within 1 nA of the netlist} -body {
         within full 1.0
+    } -result {}
+
+    # At full scale with the out pin at 0.2 V the sink's drain sits 0.29 V
+    # below its diode's, and this share is the part of the error that
+    # follows the out pin.
+    test predict-2.4 {the cross-term mirror's share of the full-scale error within 0.5 nA of the netlist} -body {
+        within mirror_full 0.5
     } -result {}
 
     # The step bench on the generated netlist at tt, against the settling

@@ -794,6 +794,27 @@ namespace eval ::apart::test::sizing {
         expr {$figure * 1e-9 <= $::apart::sizing::full_scale_limit}
     } -result 1
 
+    # The sizing stage prints the transfer error of its operating points
+    # against the row. This case holds every condition to the row, the
+    # crossings included.
+    test sizing-11.7 {the operating points' transfer error is within the row at every condition} -body {
+        set channel [open [file join $root build sky130 sizing_report.txt]]
+        set text [read $channel]
+        close $channel
+        set over {}
+        set count 0
+        foreach {-> name figure limit} [regexp -all -inline -line {^(\S+) +simulated error of the operating points, largest (\S+) nA at .* against (\S+) nA} $text] {
+            incr count
+            if {abs($figure) > $limit} {
+                lappend over $name $figure
+            }
+        }
+        if {$count != [llength [::apart::kit::conditions $kit]]} {
+            return -code error "$count simulated transfer figures in the sizing report"
+        }
+        return $over
+    } -result {}
+
     test sizing-11.6 {the full-scale points come from the kit and match as numbers} -body {
         set full [::apart::sizing::full_scale_points $kit]
         list [lmap point $full {lmap value $point {format %g $value}}] \

@@ -104,6 +104,12 @@ proc ::apart::report {result {kind follower}} {
             $name [expr {$error * 1e9}] [join [lmap value [lrange $point 0 2] {expr {round($value * 1e9)}}] ", "] [lindex $point 3] \
             [expr {[dict get $entry full_scale] * 1e9}] $limit]
     }
+    set row [expr {$::apart::sizing::transfer_share * [dict get $result divisor_max] * 1e9}]
+    dict for {name entry} [dict get $result report] {
+        lassign [dict get $entry transfer] point error
+        lappend lines [format "%-13s simulated error of the operating points, largest %.2f nA at (%s) nA, out %s V, against %.1f nA, printed and not asserted" \
+            $name [expr {$error * 1e9}] [join [lmap value [lrange $point 0 2] {expr {round($value * 1e9)}}] ", "] [lindex $point 3] $row]
+    }
     foreach name [dict get $result corners] {
         foreach {point error} [dict get $result errors $name points] {
             lappend lines [format "%-13s predicted error at (%s) nA, out %s V: %+.2f nA" $name \
