@@ -394,7 +394,61 @@ The failed figures of that run fall into three groups.
      - MOP at ff and ff_low
      - 0.052 and 0.056 V against 2 U_T, 0.062 V
 
-The composite units of SKY130 keep their bottoms saturated because the tops are nfet_01v8_lvt. With sg13_lv_nmos on both halves the bottom's V_DS is 0.03 to 0.14 V, found by an operating-point sweep of bottoms 0.42/1, 1/2 and 0.42/2 under tops 2/0.5 to 8/0.13 at 10, 50 and 150 nA over seven conditions, and no pair keeps 4 U_T at every condition. The NMOS units of SG13G2 need separate cascodes on a bias line. The supply is over its row by 0.13 to 0.55 uA, and where that goes was not broken down after the sinks were made composite. The operating points give the driver 0.052 and 0.056 V of drain at ff and ff_low, where the model of the sizing stage left it at least 0.067 V, and predict-4.1 shows node errors of the same kind on SKY130. These stay open, and signoff/pending holds the three rows of sqdiv_sg13g2 with this reason.
+The composite units of SKY130 keep their bottoms saturated because the tops are nfet_01v8_lvt. With sg13_lv_nmos on both halves the bottom's V_DS is 0.03 to 0.14 V, found by an operating-point sweep of bottoms 0.42/1, 1/2 and 0.42/2 under tops 2/0.5 to 8/0.13 at 10, 50 and 150 nA over seven conditions, and no pair keeps 4 U_T at every condition. The NMOS units of SG13G2 need separate cascodes on a bias line. The supply is over its row by 0.13 to 0.55 uA, and the table below breaks it down. The operating points give the driver 0.052 and 0.056 V of drain at ff and ff_low, where the model of the sizing stage left it at least 0.067 V, and predict-4.1 shows node errors of the same kind on SKY130. These stay open, and signoff/pending holds the four rows of sqdiv_sg13g2 with this reason.
+
+The sizing stage also simulates the sized netlist's transfer error at every grid point, which it prints and does not assert. ``bin/apart kits/sg13g2.tcl`` at commit 24ee982 gives a largest error of 97.3 nA at tt, -63.3 nA at ss and 165.3 nA at ff, against the 6 nA of the transfer row, and 63 to 165 nA over the sixteen conditions. The exact match (100, 100, 200) nA reads 9.6 nA at tt. Outputs with u above v come out too small and those with v above u too large, so the two forced currents of the split carry an offset between them. The composite units with sg13_lv_nmos bottoms copy with errors of 6 to 12 % because their bottoms run in the linear region, and the split feeds those errors straight into the forced currents.
+
+The supply of the same run at tt and (100, 300, 600) nA with the out pin at 0.2 V is 3.78 uA. Every branch draws from vdd through a PMOS device, and the currents of those devices in that operating point add up as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Devices
+     - Current, nA
+   * - split sources
+     - PS, PSA, PSZ, PSP
+     - 448
+   * - rectifier
+     - R, RP, RN
+     - 182
+   * - divisor reference and standing currents
+     - PD, PDD, PDP, PDN
+     - 288
+   * - cascode bias
+     - PX
+     - 81
+   * - drivers
+     - MOP, MON, MOD
+     - 1397
+   * - forced devices
+     - MP, MN, MD
+     - 653
+   * - output devices
+     - M1, M2, M3A, M3B
+     - 735
+
+The drivers take 37 % of the supply, against their design bias of 0.75, 0.3 and 0.2 uA, because MOP carries 915 nA where its sinks were sized for 750 nA and the composite sinks copy high.
+
+A probe outside the tool tried the SKY130 recipe of the composite units on SG13G2, with an sg13_hv_nmos bottom under the sg13_lv_nmos top. It rewrote the operating-point decks of that run at tt, ss and ff with every NMOS device whose source is on vss made sg13_hv_nmos (the lengths of 1 and 2 um are within that device's range), cornerMOShv.lib loaded beside cornerMOSlv.lib with the same section, and MXO made a single device because the out pin at 0.2 V leaves no room for a composite unit under a 0.6 V gate. The sizes and currents stayed those of the sized netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - NMOS bottoms
+     - Largest error, tt, ss, ff
+     - Largest supply, tt, ss, ff
+   * - sg13_lv_nmos (sized netlist)
+     - 97.3, -63.3, 165.3 nA
+     - 3.78, 3.63, 4.05 uA
+   * - sg13_hv_nmos everywhere
+     - 30.9, -605.8, 12.6 nA
+     - 3.63, 6.72, 3.37 uA
+   * - sg13_hv_nmos except the loop mirrors Q and Z
+     - 16.9, -747.8, 10.1 nA
+     - 4.30, 8.27, 3.25 uA
+
+At tt and ff the hv bottoms take the error down by a factor of 3 to 16. The composite diodes with hv bottoms (u, v, d, ibias, a and x3) sit at 0.46 to 0.57 V at ff and 0.68 to 0.76 V at ss in the first variant at (100, 300, 600) nA. At ss, with 1.1 V and -40 C, the operating point rests with V_N at 0.25 to 0.31 V and MN, M2 and the M3 devices at under 3 mV of V_SD, which is no working state. The rectifier's source and diodes had 19 to 31 mV of drain room at tt in the first variant. A unit on this kit therefore needs both the hv bottoms and a split, rectifier and driver bias resized for their larger gate voltages at ss, and that resizing is open.
 
 The table compares the two kits from their characterisations, build/sky130/devices.tcl of ``make`` and build/sg13g2/devices.tcl of ``bin/apart kits/sg13g2.tcl``, both at commit 94c7100, for the translinear geometry of 8/0.25 um.
 
