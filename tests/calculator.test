@@ -61,6 +61,260 @@ namespace eval ::apart::test::calculator {
         ::apart::calculator::geometry [dict remove $kit templates] $design
     } -returnCodes error -match glob -result {key "templates" not known in dictionary}
 
+    # static bench
+    variable case_file [file join $root tests cases calculator.tcl]
+    variable cases [::apart::calculator::cases $case_file 9]
+
+    variable scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] apart_calculator_[pid]]
+    file mkdir $scratch
+
+    proc written {name lines} {
+        variable scratch
+        set path [file join $scratch $name]
+        set channel [open $path w]
+        puts $channel [join $lines \n]
+        close $channel
+        return $path
+    }
+
+    test calculator-2.1 {every pair is one case and every recognition set nine} -body {
+        set sets [lsort -unique [lmap case $cases {dict get $case set}]]
+        list [llength $cases] [llength [lmap case $cases {expr {[dict get $case set] eq "" ? 1 : [continue]}}]] \
+            [llength $sets] [llength [lsort -unique [lmap case $cases {dict get $case name}]]]
+    } -result {99 18 10 99}
+
+    test calculator-2.2 {eq. 6 against a hand calculation: two pixels apart by 200 nA give 282.84 nA} -body {
+        set pattern [lrepeat 9 100e-9]
+        set template [lreplace [lreplace $pattern 2 2 300e-9] 7 7 300e-9]
+        format %.2f [expr {[::apart::calculator::distance $pattern $template] * 1e9}]
+    } -result 282.84
+
+    test calculator-2.3 {the bench holds each case's reference distance: one flipped pixel reads 200 nA} -body {
+        set text [::apart::calculator::static_bench $kit $design $cases cmd]
+        set index [lsearch -exact [lmap case $cases {dict get $case name}] pixel_t1_p4]
+        list [regexp -line "^let error = \\(low\\\[$index\\\] - 2e-07\\) \\* 1e9\$" $text] \
+            [regexp -all -line {^echo error_na_} $text]
+    } -result {1 99}
+
+    test calculator-2.4 {a missing case file fails} -body {
+        ::apart::calculator::cases [file join $scratch none.tcl] 9
+    } -returnCodes error -match glob -result {case file * does not exist}
+
+    test calculator-2.5 {a template of eight currents fails} -body {
+        set path [written short.tcl [list \
+            "set templates {t1 {[lrepeat 8 100e-9]}}" "set pairs {}" "set recognition {}"]]
+        ::apart::calculator::cases $path 1
+    } -returnCodes error -match glob -result {*template t1 is not 1 currents}
+
+    test calculator-2.6 {a pair that names an unknown template fails} -body {
+        set path [written unknown.tcl [list \
+            "set templates {t1 {1e-7}}" \
+            "set pairs {{name p pattern {1e-7} template t9}}" "set recognition {}"]]
+        ::apart::calculator::cases $path 1
+    } -returnCodes error -match glob -result {*pair p names no template of the file, t9}
+
+    test calculator-2.7 {a file that runs a command other than set fails} -body {
+        set path [written command.tcl [list "exec true" "set templates {}"]]
+        ::apart::calculator::cases $path 1
+    } -returnCodes error -match glob -result {*invalid command name "exec"*}
+
+    # The bench's control part on a stand-in whose output current is set by
+    # the case and rises by 100 nA per volt of the out pin, so that the two
+    # out voltages read differently.
+    proc stand_in {readings nearest} {
+        variable kit
+        variable design
+        set pattern [lrepeat 9 100e-9]
+        set members {}
+        foreach name {t1 t2 t3} k {0 1 2} {
+            lappend members [dict create name s_$name pattern $pattern template [lreplace $pattern $k $k 300e-9] \
+                set s template_name $name nearest $nearest]
+        }
+        set cases [linsert $members 0 [dict create name alone pattern $pattern template $pattern set {}]]
+        set text [::apart::calculator::static_bench $kit $design $cases cmd]
+        set points {}
+        foreach reading $readings index {0 1 2 3} {
+            lappend points $index ${reading}n
+        }
+        set loads [lmap pin {u1 u2 u3 u4 u5 u6 u7 u8 u9 v1 v2 v3 v4 v5 v6 v7 v8 v9 ibias} {string cat "r$pin $pin 0 1k"}]
+        set text [string map [list \
+            "vdd vdd 0 {vdd}" "vdd vdd 0 1.2\nrsupply vdd 0 1meg" \
+            "x1 vdd 0 u1 u2 u3 u4 u5 u6 u7 u8 u9 v1 v2 v3 v4 v5 v6 v7 v8 v9 out ibias edc" \
+            "bread 0 out i=pwl(v(case), [join $points {, }]) + 100n * (v(out) - 0.2)\n[join $loads \n]"] $text]
+        set deck [written stand_in.sp [list $text]]
+        set log [exec ngspice -b $deck 2>@1]
+        set figures {}
+        foreach name {error_na idd_ua nearest_errors} {
+            if {![regexp -line "^$name = (\\S+)\$" $log -> value]} {
+                return -code error "no $name in the stand-in's output"
+            }
+            lappend figures [format %.4g $value]
+        }
+        return $figures
+    }
+
+    test calculator-3.1 {the stand-in's nearest template is found at both out voltages, the worst error is the larger out pin's} -body {
+        stand_in {10 250 230 260} t2
+    } -result {100 1.2 0}
+
+    test calculator-3.2 {a least reading at the first member against another nearest counts at both out voltages} -body {
+        stand_in {10 150 230 260} t3
+    } -result {100 1.2 2}
+
+    test calculator-3.3 {a least reading at the last member against another nearest counts at both out voltages} -body {
+        stand_in {10 250 230 150} t1
+    } -result {90 1.2 2}
+
+    test calculator-3.4 {a tie with the nearest template counts as a miss} -body {
+        stand_in {10 250 230 230} t2
+    } -result {90 1.2 2}
+
+    test calculator-3.5 {the worst error is picked whichever case comes first} -body {
+        list [lindex [stand_in {-300 250 230 260} t2] 0] [lindex [stand_in {10 250 230 60} t2] 0]
+    } -result {300 140}
+
+    # The settle bench on a stand-in whose output is the current into v1,
+    # taken through a 100 ns lag. A step of 100 to 300 nA settles to 2 % in
+    # 100 ns ln(200/6) = 351 ns, and one of 300 to 100 nA in 100 ns ln(100)
+    # = 461 ns.
+    proc settle_stand_in {pattern templates} {
+        variable kit
+        variable design
+        set round {}
+        foreach template $templates k {1 2 3 4 5 6 7 8 9} {
+            lappend round [dict create name s_t$k pattern $pattern template $template set s template_name t$k nearest t1]
+        }
+        set text [::apart::calculator::settle_bench $kit $design $round cmd]
+        set loads [lmap pin {u1 u2 u3 u4 u5 u6 u7 u8 u9 v1 v2 v3 v4 v5 v6 v7 v8 v9 ibias} {string cat "r$pin $pin 0 1k"}]
+        set text [string map [list \
+            "vdd vdd 0 {vdd}" "vdd vdd 0 1.2" \
+            "x1 vdd 0 u1 u2 u3 u4 u5 u6 u7 u8 u9 v1 v2 v3 v4 v5 v6 v7 v8 v9 out ibias edc" \
+            "elag drive 0 v1 0 1\nrlag drive lag 1k\nclag lag 0 100p\nbread 0 out i=v(lag) * 1e-3\n[join $loads \n]"] $text]
+        set log [exec ngspice -b [written settle_stand_in.sp [list $text]] 2>@1]
+        set figures {}
+        foreach line [split $log \n] {
+            if {[regexp {^(settling_ns\S*|deviation_na\S*) = (\S+)$} $line -> name value]} {
+                lappend figures $name [expr {round($value)}]
+            }
+        }
+        return $figures
+    }
+
+    variable first_pixel {300e-9 300e-9 100e-9 300e-9 100e-9 300e-9 100e-9 100e-9 100e-9}
+
+    test calculator-4.1 {the settle bench's steps against the hand calculation of a 100 ns lag} -body {
+        set pattern [lrepeat 9 200e-9]
+        set templates [lmap value $first_pixel {lreplace [lrepeat 9 100e-9] 0 0 $value}]
+        set figures [settle_stand_in $pattern $templates]
+        list [expr {abs([dict get $figures settling_ns_s_t1] - 351) <= 5}] [dict get $figures settling_ns_s_t2] \
+            [expr {abs([dict get $figures settling_ns_s_t3] - 461) <= 5}] \
+            [expr {[dict get $figures settling_ns] == [dict get $figures settling_ns_s_t3]}]
+    } -result {1 0 1 1}
+
+    # The templates with 100 nA on v1 equal the pattern here, so only the up
+    # steps count.
+    test calculator-4.2 {a step whose distance is zero prints its deviation and is left out of the worst} -body {
+        set templates [lmap value $first_pixel {lreplace [lrepeat 9 100e-9] 0 0 $value}]
+        set pattern [lindex $templates 2]
+        set figures [settle_stand_in $pattern $templates]
+        list [dict exists $figures settling_ns_s_t3] [expr {abs([dict get $figures deviation_na_s_t3] - 200) <= 2}] \
+            [expr {abs([dict get $figures settling_ns] - 351) <= 5}]
+    } -result {0 1 1}
+
+    # The vdd bench on a stand-in whose reading moves linearly with vdd by
+    # a slope of its own for each case.
+    proc vdd_stand_in {slopes} {
+        variable kit
+        variable design
+        set pattern [lrepeat 9 100e-9]
+        set cases {}
+        foreach name $::apart::calculator::vdd_cases k {0 1 2} {
+            lappend cases [dict create name $name pattern $pattern template [lreplace $pattern $k $k 300e-9] set {}]
+        }
+        set text [::apart::calculator::vdd_bench $kit $design $cases cmd]
+        set loads [lmap pin {u1 u2 u3 u4 u5 u6 u7 u8 u9 v1 v2 v3 v4 v5 v6 v7 v8 v9 ibias} {string cat "r$pin $pin 0 1k"}]
+        set slope [join [lmap value $slopes index {0 1 2} {string cat "$index, ${value}n"}] {, }]
+        set text [string map [list \
+            "vdd vdd 0 {vdd}" "vdd vdd 0 1.2\nrsupply vdd 0 1meg" \
+            "x1 vdd 0 u1 u2 u3 u4 u5 u6 u7 u8 u9 v1 v2 v3 v4 v5 v6 v7 v8 v9 out ibias edc" \
+            "bread 0 out i=200n + pwl(v(case), $slope) * (v(vdd) - 1.2)\n[join $loads \n]"] $text]
+        set log [exec ngspice -b [written vdd_stand_in.sp [list $text]] 2>@1]
+        if {![regexp -line {^shift_pct = (\S+)$} $log -> value]} {
+            return -code error "no shift_pct in the stand-in's output"
+        }
+        format %.3f $value
+    }
+
+    test calculator-4.3 {the vdd bench's shift against a hand calculation: 40 nA/V over 0.1 V of 200 nA is 2 %} -body {
+        vdd_stand_in {0 40 -10}
+    } -result 2.000
+
+    test calculator-4.4 {the largest shift is picked in either order} -body {
+        list [vdd_stand_in {-41 10 20}] [vdd_stand_in {10 20 -39}]
+    } -result {2.050 1.950}
+
+    test calculator-4.5 {a vdd case of zero distance fails} -body {
+        set pattern [lrepeat 9 100e-9]
+        set cases [lmap name $::apart::calculator::vdd_cases {dict create name $name pattern $pattern template $pattern set {}}]
+        ::apart::calculator::vdd_bench $kit $design $cases cmd
+    } -returnCodes error -result {case full_scale of the vdd bench has a distance of zero}
+
+    # the ripple stand-in on a stand-in output of 200 nA that moves by 2 %
+    # per 10 mV of vdd
+    test calculator-4.6 {the ripple stand-in reads 6 % at both frequencies for a 2 % per 10 mV output} -body {
+        set text [::apart::calculator::ripple_sine_bench $kit $design $cases cmd]
+        set loads [lmap pin {u1 u2 u3 u4 u5 u6 u7 u8 u9 v1 v2 v3 v4 v5 v6 v7 v8 v9 ibias} {string cat "r$pin $pin 0 1k"}]
+        set text [string map [list "{vdd}" 1.2 \
+            "x1 vdd 0 u1 u2 u3 u4 u5 u6 u7 u8 u9 v1 v2 v3 v4 v5 v6 v7 v8 v9 out ibias edc" \
+            "rsupply vdd 0 1meg\nbread 0 out i=200n * (1 + 2 * (v(vdd) - 1.2))\n[join $loads \n]"] $text]
+        set log [exec ngspice -b [written ripple_stand_in.sp [list $text]] 2>@1]
+        lmap name {disturbance_1mhz_pct disturbance_20mhz_pct} {
+            if {![regexp -line "^$name = (\\S+)\$" $log -> value]} {
+                return -code error "no $name in the stand-in's output"
+            }
+            format %.1f $value
+        }
+    } -result {6.0 6.0}
+
+    # per-unit tables
+    test calculator-5.1 {the unit's own tables give nine instances of sqdiv and no other subcircuit} -body {
+        set unit [dict create cell sqdiv ports {vdd vss u v d out ibias} devices {{MP pfet {fp fgp vdd vdd} {w 8 l 0.25} core}}]
+        set path [file join $scratch edc.spice]
+        ::apart::calculator::write $kit $design $unit $path cmd 1
+        set text [read [set channel [open $path]]][close $channel]
+        list [regexp -all -line {^\.subckt } $text] [regexp -all -line {^XU\d [^\n]* sqdiv$} $text] [lindex [split $text \n] 0]
+    } -result {1 9 {* generated by lib/apart/calculator.tcl; rebuild with: cmd}}
+
+    test calculator-5.2 {a unit whose table differs gets its own subcircuit} -body {
+        set unit [dict create cell sqdiv ports {vdd vss u v d out ibias} devices {{MP pfet {fp fgp vdd vdd} {w 8 l 0.25} core}}]
+        set saved [info body ::apart::calculator::unit_tables]
+        proc ::apart::calculator::unit_tables {kit unit} {
+            set tables [lrepeat 9 $unit]
+            lset tables 2 [dict replace $unit devices [lrepeat 2 [lindex [dict get $unit devices] 0]]]
+            return $tables
+        }
+        set path [file join $scratch edc_u3.spice]
+        try {
+            ::apart::calculator::write $kit $design $unit $path cmd 1
+        } finally {
+            proc ::apart::calculator::unit_tables {kit unit} $saved
+        }
+        set text [read [set channel [open $path]]][close $channel]
+        list [regexp -line {^\.subckt sqdiv_u3 vdd vss u v d out ibias$} $text] [regexp -all -line {^XMP(_2)? } $text] \
+            [regexp -line {^XU3 vdd vss u3 v3 d3 sum b3 sqdiv_u3$} $text] [regexp -all -line {^XU\d [^\n]* sqdiv$} $text]
+    } -result {1 2 1 8}
+
+    test calculator-5.3 {the calculator alone stops without a sizing file} -body {
+        set saved [pwd]
+        cd $scratch
+        try {
+            ::apart::calculator_main [file join $root kits sky130.tcl]
+        } finally {
+            cd $saved
+        }
+    } -returnCodes error -match glob -result {no sizing file build/sky130/sizing.tcl: run bin/apart *}
+
+    file delete -force $scratch
     cleanupTests
 }
 namespace delete ::apart::test::calculator

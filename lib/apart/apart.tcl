@@ -126,6 +126,26 @@ proc ::apart::report {result {kind follower}} {
     join $lines \n
 }
 
+# the calculator's netlist and benches
+proc ::apart::Calculator {kit design geometry command} {
+    set name [dict get $kit name]
+    ::apart::calculator::write $kit $design $geometry [file join cells $name edc.spice] $command \
+        [dict get $kit models scale]
+    ::apart::calculator::write_benches $kit $design [file join benches $name] $command
+}
+
+# The calculator alone, from the sizing file of an earlier run, so that a
+# change to the calculator's tables rebuilds without sizing the unit again.
+proc ::apart::calculator_main {kitfile} {
+    set kit [::apart::kit::read $kitfile]
+    set path [file join build [dict get $kit name] sizing.tcl]
+    if {![file isfile $path]} {
+        return -code error "no sizing file $path: run bin/apart $kitfile first"
+    }
+    set sizing [LoadTcl $path sizing]
+    Calculator $kit [dict get $sizing design] [dict get $sizing geometry] "bin/apart $kitfile"
+}
+
 proc ::apart::main {kitfile} {
     variable root
     set kit [::apart::kit::read $kitfile]
@@ -169,9 +189,8 @@ proc ::apart::main {kitfile} {
     set design [dict get $result design]
     set geometry [dict get $result geometry]
     ::apart::netlist::write $geometry [file join cells $name sqdiv.spice] $command [dict get $kit models scale]
-    ::apart::netlist::write [::apart::calculator::geometry $kit $design] [file join cells $name edc.spice] $command \
-        [dict get $kit models scale]
     ::apart::benches::write $kit $design [file join benches $name] $command
+    Calculator $kit $design $geometry $command
     if {[::apart::layout::draws $geometry]} {
         ::apart::layout::write $geometry [file join layout $name sqdiv.tcl]
     } else {

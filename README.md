@@ -10,6 +10,7 @@ Apart-Sizer is a Tcl sizing tool for weak-inversion translinear blocks on SKY130
 | `make test` | runs `make` and then the test suite, tests/all.tcl, which ends with the line "N passed, N failed" |
 | `make sqdiv_sky130` | builds the unit's layout into build/layout with Magic |
 | `make signoff` | runs `signoff run signoff/sqdiv_sky130.toml` |
+| `make edc_sky130` | runs `bin/apart calculator kits/sky130.tcl`, which writes the calculator's netlist and benches from build/sky130/sizing.tcl without sizing the unit again, and stops if that file is missing |
 | `make sqdiv_sg13g2` | runs `bin/apart kits/sg13g2.tcl`, which stops at its assertions in this release (doc/design.rst, The unit on SG13G2) |
 | `bin/apart gauss SIGMA` | prints the coefficients a to e of the Gaussian generator's approximation at width SIGMA, from eq. 6 to 10 of "Low-voltage improved accuracy Gaussian function generator with fourth-order approximation" (Popa) |
 
@@ -31,8 +32,9 @@ The project needs Tcl 8.6 with tcltest, GNU make, ngspice, Magic, netgen, the sk
 | build/sky130/sizing_report.txt | sizing | the choices and their predicted errors, the shared drain voltage, the supply current, each loop's crossover, phase margin and gain margin, the node times, the predicted error with every drain at its own voltage at every grid point, the full-scale figure, the mismatch bounds of eq. 32 and 36 at each corner, and every assertion at every corner and crossing |
 | build/sky130/check | sizing | the ngspice decks and logs of the loop-gain and operating-point checks |
 | cells/sky130/sqdiv.spice | netlist writer | the unit's schematic |
-| cells/sky130/edc.spice | netlist writer | the first netlist of the nine-unit calculator, which instantiates sqdiv |
+| cells/sky130/edc.spice | calculator writer | the netlist of the nine-unit calculator, which instantiates sqdiv, with a subcircuit of its own for any unit whose geometry table differs |
 | benches/sky130/transfer.sp, step.sp | bench writer | the sign-off benches of the unit |
+| benches/sky130/static.sp, settle.sp, vdd.sp | calculator writer | the calculator's benches over the cases of tests/cases/calculator.tcl |
 | layout/sky130/sqdiv.tcl | layout writer | the Magic script of the unit |
 
 The files under cells, benches and layout are committed with their generator, and the first line of each names the command that rebuilds it.
