@@ -294,7 +294,9 @@ proc ::apart::calculator::static_bench {kit design cases command} {
 # continuous scanning and then for one measured round. Each step's final
 # value is the static operating point of its case, from a DC sweep over the
 # round's cases. A step whose final distance is zero is printed under its
-# own name and left out of settling_ns.
+# own name and left out of settling_ns. The largest time step of 5 ns
+# resolves the 600 ns row; at 1 ns the 36 us transient took more than 30
+# CPU-minutes at tt.
 proc ::apart::calculator::settle_bench {kit design cases command} {
     variable recall
     variable scan
@@ -353,7 +355,7 @@ proc ::apart::calculator::settle_bench {kit design cases command} {
     lappend lines ".control" "set num_threads=1" \
         "alter vselect dc = 1" "dc vcase 0 [expr {$steps - 1}] 1" "let finals = i(vout)" \
         "alter vselect dc = 0" \
-        "tran 1n [format %.6g $stop] [format %.6g [expr {$start - $recall}]]" \
+        "tran 5n [format %.6g $stop] [format %.6g [expr {$start - $recall}]]" \
         "let output = i(vout)" "let settling_ns = 0"
     set index 0
     foreach case $round {
