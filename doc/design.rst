@@ -537,7 +537,7 @@ Each translinear device carries at most half of these currents, so I/I_spec stay
 The calculator
 --------------
 
-The tool writes a first netlist of the nine-unit calculator, cells/sky130/edc.spice, with ``make`` from lib/apart/calculator.tcl. It has no benches or sign-off configuration yet, and its rows stand in signoff/pending.
+The tool writes the nine-unit calculator, cells/sky130/edc.spice, and its benches with ``make`` from lib/apart/calculator.tcl. ``make edc_sky130`` writes them again from build/sky130/sizing.tcl without sizing the unit. signoff/edc_sky130.toml judges them on the schematic until the calculator has a layout, and its rows stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -589,7 +589,70 @@ Operating points of this netlist as commit 0776c6a writes it, with the sized sqd
      - 277 nA
      - -52 nA
 
-The summing node sat between 0.27 and 0.58 V at tt and ff. At ss the operating point lands in a state with I_D near zero, the PMOS divisor diode 0.1 V below vdd and the supply current of the wrong sign, and a 100 us transient from it stays there. Each unit then has only the floor of 12.5 nA as its divisor, far below the 200 nA that it is sized for. In that state the cascode bias vcb of unit 1 sits at 0.963 V, 0.14 V below vdd, and its forced nodes V_P and V_D at 0.26 and 0.27 V. A single unit at ss with the same inputs, its divisor stepped down from 600 nA to 12.5 nA by successive operating points, keeps vcb at 0.557 V and gives 187 nA. The unit therefore has a second state at a small divisor at ss, and the calculator's operating point and a 10 us ramp of vdd from zero followed by 90 us at 1.1 V both reach it. The floor or a start-up path must keep the units out of that state before the static bench is worth writing.
+The summing node sat between 0.27 and 0.58 V at tt and ff. At ss the operating point lands in a state with I_D near zero, the PMOS divisor diode 0.1 V below vdd and the supply current of the wrong sign, and a 100 us transient from it stays there. Each unit then has only the floor of 12.5 nA as its divisor, far below the 200 nA that it is sized for. In that state the cascode bias vcb of unit 1 sits at 0.963 V, 0.14 V below vdd, and its forced nodes V_P and V_D at 0.26 and 0.27 V. A single unit at ss with the same inputs, its divisor stepped down from 600 nA to 12.5 nA by successive operating points, keeps vcb at 0.557 V and gives 187 nA. The unit therefore has a second state at a small divisor at ss, and the calculator's operating point and a 10 us ramp of vdd from zero followed by 90 us at 1.1 V both reach it. The floor or a start-up path must keep the units out of that state.
+
+Each unit is an instance of the subcircuit of its own geometry table. The tables are all the unit's own, so every unit instantiates sqdiv. A table that differs, as under the planted fault double_w_i3, gives that unit a subcircuit sqdiv_uK of its own in edc.spice. The fault repeats the MP record in the table of unit 3, so that unit 3 carries two MP instances. Because ``make edc_sky130`` does not size the unit again, the fault cannot trip a sizing assertion.
+
+Calculator benches
+~~~~~~~~~~~~~~~~~~
+
+The benches take their cases from tests/cases/calculator.tcl through their own reader and compute eq. 6 in lib/apart, apart from tests/reference.tcl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Figures
+   * - static.sp
+     - a DC sweep of a case index over the 99 cases (18 pairs and 9 recognition sets of 9 templates), with the out pin at 0.2 V and then at 0.6 V
+     - error_na_CASE for every case, error_na, error_pct, idd_ua, nearest_errors
+   * - settle.sp
+     - the pattern of the first recognition set with the nine templates recalled one per microsecond, three rounds of scanning and then a measured round, with the finals from a DC sweep over the round's cases
+     - settling_ns_CASE for every step, settling_ns
+   * - vdd.sp
+     - a DC sweep of vdd from 1.1 to 1.3 V at three cases of 600, 200 and 447 nA
+     - shift_pct_CASE, shift_pct
+   * - ripple_sine.sp
+     - the stand-in for the ripple rows, a 30 mV sine on vdd at 1 MHz and then at 20 MHz on the case of 200 nA
+     - disturbance_1mhz_pct, disturbance_20mhz_pct
+
+Every input current of the static bench is a piecewise-linear function of the case index, so that each case starts from the solution of the one before. Separate operating points of the calculator fall back on gmin stepping and took 20 to 30 s each at tt in runs made while the bench was written, and the first took 104 s with the netlist's set-up. The sweep still falls back on gmin stepping at many points, where several pixels change between cases. The worse reading of the two out voltages counts for each case. A recognition set counts as a nearest error at each out voltage where the least reading is not at the expected template, or is shared with another template. The settle bench's steps are judged from 1 ns after the template edge to the end of the 1 us slot. A reading of 995 to 999 ns means that the output was still outside 2 % within the last 5 ns of the slot, the largest time step. The tests hold the benches' measurements on stand-in circuits with known outputs, including a 100 ns lag whose settling times of 351 and 461 ns come from a hand calculation.
+
+The results below are from ``signoff sim signoff/edc_sky130.toml BENCH --schematic --corner C --samples 0`` with the benches and netlist of commit f0fba61. The vdd runs began before the netlist's first line, a comment, took its present form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - settling
+     - 600 ns
+     - 999 ns, no step settled in its slot
+     - 999 ns, one step settled, in 950 ns
+     - 999 ns, two steps settled, in 620 and 970 ns
+   * - vdd_shift
+     - 2 %
+     - 0.056 %
+     - 5.76 %
+     - 0.038 %
+   * - ripple stand-in, 1 MHz
+     - 3 % (locked rows on the aggressor bench)
+     - 8.27 %
+     - 10.76 %
+     - 9.06 %
+   * - ripple stand-in, 20 MHz
+     - 3 %
+     - 12.74 %
+     - 14.18 %
+     - 11.65 %
+
+The settle row fails because each unit inside the calculator settles in about 1 us, as the unit's own step bench shows. At ss the vdd shift comes from the case of 200 nA, 5.76 % against 0.16 % and 1.48 % for the other two cases. The ripple stand-in reads three to five times the limit at every corner, as finding R24 of the review expects of gate networks and loops referenced to ground.
+
+The calculator's benches are not run in CI. The vdd bench took 10 CPU-minutes at tt, the settle bench with a 1 ns step did not finish in 30 CPU-minutes, and the static bench did not finish in 30 CPU-minutes at any corner. With three corners, a 20-sample Monte Carlo of the static bench and the fault's rerun of the static row, a sign-off run would take many CPU-hours against the 90 CPU-minutes of CI. ``signoff run signoff/edc_sky130.toml`` was therefore not run beyond its lock check, which passed.
 
 Results
 -------
