@@ -176,7 +176,11 @@ namespace eval ::apart::test::calculator {
     # The settle bench on a stand-in whose output is the current into v1,
     # taken through a 100 ns lag. A step of 100 to 300 nA settles to 2 % in
     # 100 ns ln(200/6) = 351 ns, and one of 300 to 100 nA in 100 ns ln(100)
-    # = 461 ns.
+    # = 461 ns. The bench reads the last sample outside, which may lie one
+    # 5 ns step and the 1 ns edge before the crossing.
+    proc near {value expected} {
+        expr {$value <= $expected && $value >= $expected - 7}
+    }
     proc settle_stand_in {pattern templates} {
         variable kit
         variable design
@@ -206,8 +210,8 @@ namespace eval ::apart::test::calculator {
         set pattern [lrepeat 9 200e-9]
         set templates [lmap value $first_pixel {lreplace [lrepeat 9 100e-9] 0 0 $value}]
         set figures [settle_stand_in $pattern $templates]
-        list [expr {abs([dict get $figures settling_ns_s_t1] - 351) <= 5}] [dict get $figures settling_ns_s_t2] \
-            [expr {abs([dict get $figures settling_ns_s_t3] - 461) <= 5}] \
+        list [near [dict get $figures settling_ns_s_t1] 351] [dict get $figures settling_ns_s_t2] \
+            [near [dict get $figures settling_ns_s_t3] 461] \
             [expr {[dict get $figures settling_ns] == [dict get $figures settling_ns_s_t3]}]
     } -result {1 0 1 1}
 
@@ -218,7 +222,7 @@ namespace eval ::apart::test::calculator {
         set pattern [lindex $templates 2]
         set figures [settle_stand_in $pattern $templates]
         list [dict exists $figures settling_ns_s_t3] [expr {abs([dict get $figures deviation_na_s_t3] - 200) <= 2}] \
-            [expr {abs([dict get $figures settling_ns] - 351) <= 5}]
+            [near [dict get $figures settling_ns] 351]
     } -result {0 1 1}
 
     # The vdd bench on a stand-in whose reading moves linearly with vdd by
