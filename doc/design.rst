@@ -617,7 +617,7 @@ The benches take their cases from tests/cases/calculator.tcl through their own r
      - the stand-in for the ripple rows, a 30 mV sine on vdd at 1 MHz and then at 20 MHz on the case of 200 nA
      - disturbance_1mhz_pct, disturbance_20mhz_pct
 
-Every input current of the static bench is a piecewise-linear function of the case index, so that each case starts from the solution of the one before. Separate operating points of the calculator fall back on gmin stepping and took 20 to 30 s each at tt in runs made while the bench was written, and the first took 104 s with the netlist's set-up. The sweep still falls back on gmin stepping at many points, where several pixels change between cases. The worse reading of the two out voltages counts for each case. A recognition set counts as a nearest error at each out voltage where the least reading is not at the expected template, or is shared with another template. The settle bench's steps are judged from 1 ns after the template edge to the end of the 1 us slot. A reading of 995 to 999 ns means that the output was still outside 2 % within the last 5 ns of the slot, the largest time step. The tests hold the benches' measurements on stand-in circuits with known outputs, including a 100 ns lag whose settling times of 351 and 461 ns come from a hand calculation.
+Every input current of the static bench is a piecewise-linear function of the case index, so that one deck and one model load serve all 99 cases. That saves the set-up but not the points. In probes at tt made while the bench was written, separate operating points of the calculator fell back on gmin stepping and took 20 to 30 s each after a set-up of about 75 s, and a sweep of four cases in steps of one case fell back on gmin stepping at all four points and took 102 s. With the DC iteration limit itl2 raised to 400, the same sweep had not finished after twice that time and was stopped. The worse reading of the two out voltages counts for each case. A recognition set counts as a nearest error at each out voltage where the least reading is not at the expected template, or is shared with another template. The settle bench's steps are judged from 1 ns after the template edge to the end of the 1 us slot. A reading of 995 to 999 ns means that the output was still outside 2 % within the last 5 ns of the slot, the largest time step. The tests hold the benches' measurements on stand-in circuits with known outputs, including a 100 ns lag whose settling times of 351 and 461 ns come from a hand calculation.
 
 The results below are from ``signoff sim signoff/edc_sky130.toml BENCH --schematic --corner C --samples 0`` with the benches and netlist of commit f0fba61. The vdd runs began before the netlist's first line, a comment, took its present form.
 

@@ -206,10 +206,11 @@ proc ::apart::calculator::distance {pattern template} {
 
 # The static bench. Each case is one point of a DC sweep of vcase, whose
 # value selects every input current through a piecewise-linear source, so
-# that each case starts from the solution of the one before; separate
-# operating points of the nine units each fall back on gmin stepping and
-# take about 25 s at tt. The sweep is made with the out pin at both ends
-# of its range, and the worse reading counts.
+# that one deck and one model load serve every case. Each point still
+# starts Newton from the point before, and where several pixels change it
+# falls back on gmin stepping, which takes about 25 s at tt. The sweep is
+# made with the out pin at both ends of its range, and the worse reading
+# counts.
 proc ::apart::calculator::static_bench {kit design cases command} {
     set count [dict get $kit templates]
     set last [expr {[llength $cases] - 1}]
