@@ -593,6 +593,8 @@ The summing node sat between 0.27 and 0.58 V at tt and ff. At ss the operating p
 
 Each unit is an instance of the subcircuit of its own geometry table. The tables are all the unit's own, so every unit instantiates sqdiv. A table that differs, as under the planted fault double_w_i3, gives that unit a subcircuit sqdiv_uK of its own in edc.spice. The fault repeats the MP record in the table of unit 3, so that unit 3 carries two MP instances. Because ``make edc_sky130`` does not size the unit again, the fault cannot trip a sizing assertion.
 
+The faults check of signoff was not run, because it reruns the static bench at three corners. An operating point at tt of the full-scale case (all white against all black, out pin at 0.2 V), run with ngspice outside signoff on the netlist that ``make edc_sky130`` writes with and without the patch applied, gave 598.7 nA without the fault and 567.6 nA with it. Against the 600 nA of eq. 6 that is -1.3 nA and -32.4 nA, so the fault moves this case past the 24 nA of the static row.
+
 Calculator benches
 ~~~~~~~~~~~~~~~~~~
 
