@@ -631,6 +631,21 @@ The results below are from ``signoff sim signoff/edc_sky130.toml BENCH --schemat
      - tt
      - ss
      - ff
+   * - static error
+     - 24 nA
+     - 8.47 nA
+     - not finished
+     - 9.28 nA, run voided by ngspice errors
+   * - supply current
+     - 40 uA
+     - 36.5 uA
+     - not finished
+     - 37.3 uA, run voided
+   * - nearest errors
+     - 0
+     - 0
+     - not finished
+     - 0, run voided
    * - settling
      - 600 ns
      - 999 ns, no step settled in its slot
@@ -652,11 +667,11 @@ The results below are from ``signoff sim signoff/edc_sky130.toml BENCH --schemat
      - 14.18 %
      - 11.65 %
 
-The static bench ran to its end at ff and printed an error of 9.28 nA at the full-scale case, within the 24 nA of the static row, a supply of 37.3 uA against 40 uA, and no nearest error. The exact matches read 5.93 nA, and the other cases -5.8 to -9.3 nA. signoff did not judge these figures, because ngspice printed five errors during gmin stepping, where the voltage term of the poly resistor's body, (bq2 |V| Efac)**2 in the kit's res_xhigh_po model, overflowed at a Newton iterate far from the solution, and signoff voids a run with any ngspice error. signoff/sqdiv_sky130.toml sets reltol=1e-4 because of the same term, and signoff/edc_sky130.toml keeps it. At tt and ss the static bench had not finished after 100 CPU-minutes when these figures were written.
+At tt the static bench meets its three rows on the schematic. The largest error is -8.47 nA at the one-pixel case pixel_black_p1 against 24 nA, the supply is 36.5 uA against 40 uA, and every recognition set finds its nearest template at both out voltages. The exact matches read 0.22 to 0.27 nA and the full-scale case -2.52 nA. At ff the bench ran to its end and printed 9.28 nA at the full-scale case, 37.3 uA and no nearest error, with the exact matches at 5.93 nA. signoff did not judge the ff figures, because ngspice printed five errors during gmin stepping, where the voltage term of the poly resistor's body, (bq2 |V| Efac)**2 in the kit's res_xhigh_po model, overflowed at a Newton iterate far from the solution, and signoff voids a run with any ngspice error. signoff/sqdiv_sky130.toml sets reltol=1e-4 because of the same term, and signoff/edc_sky130.toml keeps it. At ss the static bench had not finished after 120 CPU-minutes when these figures were written.
 
 The settle row fails because each unit inside the calculator settles in about 1 us, as the unit's own step bench shows. At ss the vdd shift comes from the case of 200 nA, 5.76 % against 0.16 % and 1.48 % for the other two cases. The ripple stand-in reads three to five times the limit at every corner, as finding R24 of the review expects of gate networks and loops referenced to ground.
 
-The calculator's benches are not run in CI. The vdd bench took 10 CPU-minutes at tt, the settle bench with a 1 ns step did not finish in 30 CPU-minutes, and the static bench took between 93 and 101 CPU-minutes at ff and had not finished after 100 at tt and ss. With three corners, a 20-sample Monte Carlo of the static bench and the fault's rerun of the static row, a sign-off run would take many CPU-hours against the 90 CPU-minutes of CI. ``signoff run signoff/edc_sky130.toml`` was therefore not run beyond its lock check, which passed.
+The calculator's benches are not run in CI. The vdd bench took 10 CPU-minutes at tt, the settle bench with a 1 ns step did not finish in 30 CPU-minutes, and the static bench took about 118 CPU-minutes at tt and between 93 and 101 at ff, and had not finished after 120 at ss. With three corners, a 20-sample Monte Carlo of the static bench and the fault's rerun of the static row, a sign-off run would take many CPU-hours against the 90 CPU-minutes of CI. ``signoff run signoff/edc_sky130.toml`` was therefore not run beyond its lock check, which passed.
 
 Results
 -------
