@@ -121,7 +121,7 @@ namespace eval ::apart::test::calculator {
     # The bench's control part on a stand-in whose output current is set by
     # the case and rises by 100 nA per volt of the out pin, so that the two
     # out voltages read differently.
-    proc stand_in {readings nearest} {
+    proc stand_in {readings nearest {short 0}} {
         variable kit
         variable design
         set pattern [lrepeat 9 100e-9]
@@ -141,8 +141,15 @@ namespace eval ::apart::test::calculator {
             "vdd vdd 0 {vdd}" "vdd vdd 0 1.2\nrsupply vdd 0 1meg" \
             "x1 vdd 0 u1 u2 u3 u4 u5 u6 u7 u8 u9 v1 v2 v3 v4 v5 v6 v7 v8 v9 out ibias edc" \
             "bread 0 out i=pwl(v(case), [join $points {, }]) + 100n * (v(out) - 0.2)\n[join $loads \n]"] $text]
+        if {$short} {
+            set text [string map {"dc vcase 0 3 1" "dc vcase 0 2 1"} $text]
+        }
         set deck [written stand_in.sp [list $text]]
         set log [exec ngspice -b $deck 2>@1]
+        if {$short} {
+            return [list [regexp -line {^static bench: a sweep ended before its last case} $log] \
+                [regexp -line {^(error_na|idd_ua|nearest_errors) = } $log]]
+        }
         set figures {}
         foreach name {error_na idd_ua nearest_errors} {
             if {![regexp -line "^$name = (\\S+)\$" $log -> value]} {
@@ -262,6 +269,25 @@ namespace eval ::apart::test::calculator {
         set cases [lmap name $::apart::calculator::vdd_cases {dict create name $name pattern $pattern template $pattern set {}}]
         ::apart::calculator::vdd_bench $kit $design $cases cmd
     } -returnCodes error -result {case full_scale of the vdd bench has a distance of zero}
+
+    test calculator-3.6 {a sweep that ends before its last case gives no figure} -body {
+        stand_in {10 250 230 260} t2 1
+    } -result {1 0}
+
+    test calculator-4.7 {a sweep of the settle bench's finals that ends short fails the run} -body {
+        set pattern [lrepeat 9 200e-9]
+        set templates [lmap value $first_pixel {lreplace [lrepeat 9 100e-9] 0 0 $value}]
+        set round {}
+        foreach template $templates k {1 2 3 4 5 6 7 8 9} {
+            lappend round [dict create name s_t$k pattern $pattern template $template set s template_name t$k nearest t1]
+        }
+        set text [string map [list "dc vcase 0 8 1" "dc vcase 0 7 1" "vdd vdd 0 {vdd}" "vdd vdd 0 1.2" \
+            "x1 vdd 0 u1 u2 u3 u4 u5 u6 u7 u8 u9 v1 v2 v3 v4 v5 v6 v7 v8 v9 out ibias edc" \
+            "bread 0 out i=100n\n[join [lmap pin {u1 u2 u3 u4 u5 u6 u7 u8 u9 v1 v2 v3 v4 v5 v6 v7 v8 v9 ibias} {string cat "r$pin $pin 0 1k"}] \n]"] \
+            [::apart::calculator::settle_bench $kit $design $round cmd]]
+        set code [catch {exec ngspice -b [written settle_short.sp [list $text]] 2>@1} log]
+        list $code [regexp -line {^settle bench: the sweep of finals ended before its last case} $log] [regexp -line {^settling_ns = } $log]
+    } -result {1 1 0}
 
     # the ripple stand-in on a stand-in output of 200 nA that moves by 2 %
     # per 10 mV of vdd

@@ -228,6 +228,8 @@ proc ::apart::calculator::static_bench {kit design cases command} {
         "alter vout dc = 0.6" \
         "dc vcase 0 $last 1" "let high = i(vout)" "let high_supply = -i(vdd)" \
         "let low = dc1.low" "let low_supply = dc1.low_supply" \
+        "if length(low) ne [llength $cases] or length(high) ne [llength $cases]" \
+        "echo static bench: a sweep ended before its last case, and no figure is given" "else" \
         "let worst = 0" "let supply = vecmax(low_supply)" \
         "if vecmax(high_supply) > supply" "let supply = vecmax(high_supply)" "end"
 
@@ -276,7 +278,7 @@ proc ::apart::calculator::static_bench {kit design cases command} {
         "let idd_ua = supply * 1e6" \
         "echo error_na = \$&worst" "echo error_pct = \$&error_pct" \
         "echo idd_ua = \$&idd_ua" "echo nearest_errors = \$&nearest_errors" \
-        ".endc" ".end"
+        "end" ".endc" ".end"
     join $lines \n
 }
 
@@ -345,6 +347,7 @@ proc ::apart::calculator::settle_bench {kit design cases command} {
 
     lappend lines ".control" "set num_threads=1" \
         "alter vselect dc = 1" "dc vcase 0 [expr {$steps - 1}] 1" "let finals = i(vout)" \
+        "if length(finals) ne $steps" "echo settle bench: the sweep of finals ended before its last case" "quit 1" "end" \
         "alter vselect dc = 0" \
         "tran 5n [format %.6g $stop] [format %.6g [expr {$start - $recall}]]" \
         "let output = i(vout)" "let settling_ns = 0"
