@@ -621,7 +621,7 @@ The benches take their cases from tests/cases/calculator.tcl through their own r
 
 Every input current of the static bench is a piecewise-linear function of the case index, so that one deck and one model load serve all 99 cases. That saves the set-up but not the points. In probes at tt made while the bench was written, separate operating points of the calculator fell back on gmin stepping and took 20 to 30 s each after a set-up of about 75 s, and a sweep of four cases in steps of one case fell back on gmin stepping at all four points and took 102 s. With the DC iteration limit itl2 raised to 400, the same sweep had not finished after twice that time and was stopped. The worse reading of the two out voltages counts for each case. A recognition set counts as a nearest error at each out voltage where the least reading is not at the expected template, or is shared with another template. The settle bench's steps are judged from 1 ns after the template edge to the end of the 1 us slot. A reading of 995 to 999 ns means that the output was still outside 2 % within the last 5 ns of the slot, the largest time step. The tests hold the benches' measurements on stand-in circuits with known outputs, including a 100 ns lag whose settling times of 351 and 461 ns come from a hand calculation.
 
-The results below are from ``signoff sim signoff/edc_sky130.toml BENCH --schematic --corner C --samples 0`` with the benches and netlist of commit f0fba61. The vdd runs began before the netlist's first line, a comment, took its present form. The static and settle benches have since gained the guard against a short sweep described below, which changes no figure of a sweep that reaches its last case.
+The results below are from ``signoff sim signoff/edc_sky130.toml BENCH --schematic --corner C --samples 0`` with the benches and netlist of commit f0fba61, whose netlist differs from the present one only in its first comment line. The static and settle benches have since gained the guard against a short sweep described below, which changes no figure of a sweep that reaches its last case.
 
 .. list-table::
    :header-rows: 1
@@ -667,7 +667,7 @@ The results below are from ``signoff sim signoff/edc_sky130.toml BENCH --schemat
      - 14.18 %
      - 11.65 %
 
-At tt the static bench meets its three rows on the schematic. The largest error is -8.47 nA at the one-pixel case pixel_black_p1 against 24 nA, the supply is 36.5 uA against 40 uA, and every recognition set finds its nearest template at both out voltages. The exact matches read 0.22 to 0.27 nA and the full-scale case -2.52 nA. At ff the bench ran to its end and printed 9.28 nA at the full-scale case, 37.3 uA and no nearest error, with the exact matches at 5.93 nA. signoff did not judge the ff figures, because ngspice printed five errors during gmin stepping, where the voltage term of the poly resistor's body, (bq2 |V| Efac)**2 in the kit's res_xhigh_po model, overflowed at a Newton iterate far from the solution, and signoff voids a run with any ngspice error. signoff/sqdiv_sky130.toml sets reltol=1e-4 because of the same term, and signoff/edc_sky130.toml keeps it. At ss the first sweep stopped at case 47, where source stepping and the transient start both failed, and that run went on to print figures from its short sweep, which signoff voided. The bench now prints no figure when a sweep ends before its last case, and the settle bench stops when its sweep of finals does.
+At tt the static bench meets its three rows on the schematic. The largest error is -8.47 nA at the one-pixel case pixel_black_p1 against 24 nA, the supply is 36.5 uA against 40 uA, and every recognition set finds its nearest template at both out voltages. The exact matches read 0.22 to 0.27 nA and the full-scale case -2.52 nA. At ff the bench ran to its end and printed 9.28 nA at the full-scale case, 37.3 uA and no nearest error, with the exact matches at 5.93 nA. signoff did not judge the ff figures, because ngspice printed five errors during gmin stepping, where the voltage term of the poly resistor's body, (bq2 |V| Efac)**2 in the kit's res_xhigh_po model, overflowed at a Newton iterate far from the solution, and signoff voids a run with any ngspice error. signoff/sqdiv_sky130.toml sets reltol=1e-4 because of the same term, and signoff/edc_sky130.toml keeps it. At ss the first sweep stopped at case 47, where source stepping and the transient start both failed, and that run went on to print figures from its short sweep, which signoff voided. Both benches now stop the run with an error, before any figure, when a sweep ends before its last case.
 
 The settle row fails because each unit inside the calculator settles in about 1 us, as the unit's own step bench shows. At ss the vdd shift comes from the case of 200 nA, 5.76 % against 0.16 % and 1.48 % for the other two cases. The ripple stand-in reads three to five times the limit at every corner, as finding R24 of the review expects of gate networks and loops referenced to ground.
 
