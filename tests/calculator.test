@@ -121,7 +121,7 @@ namespace eval ::apart::test::calculator {
     # The bench's control part on a stand-in whose output current is set by
     # the case and rises by 100 nA per volt of the out pin, so that the two
     # out voltages read differently.
-    proc stand_in {readings nearest {short 0}} {
+    proc stand_in {readings nearest {short 0} {creep 0}} {
         variable kit
         variable design
         set pattern [lrepeat 9 100e-9]
@@ -140,14 +140,15 @@ namespace eval ::apart::test::calculator {
         set text [string map [list \
             "vdd vdd 0 {vdd}" "vdd vdd 0 1.2\nrsupply vdd 0 1meg" \
             "x1 vdd 0 u1 u2 u3 u4 u5 u6 u7 u8 u9 v1 v2 v3 v4 v5 v6 v7 v8 v9 out ibias edc" \
-            "bread 0 out i=pwl(v(case), [join $points {, }]) + 100n * (v(out) - 0.2)\n[join $loads \n]"] $text]
+            "bread 0 out i=pwl(v(case), [join $points {, }]) + 100n * (v(out) - 0.2) + $creep * time\n[join $loads \n]"] $text]
         if {$short} {
-            set text [string map {"dc vcase 0 3 1" "dc vcase 0 2 1"} $text]
+            regexp -line {^tran (\S+) (\S+) 0 (\S+)$} $text line step stop
+            set text [string map [list $line "tran $step [expr {$stop * 0.8}] 0 $step"] $text]
         }
         set deck [written stand_in.sp [list $text]]
-        if {$short} {
+        if {$short || $creep} {
             set code [catch {exec ngspice -b $deck 2>@1} log]
-            return [list $code [regexp -line {^static bench: a sweep ended before its last case} $log] \
+            return [list $code [regexp -line {^static bench: (the transient ended before its last case|a reading still moved by \S+ nA)} $log] \
                 [regexp -line {^(error_na|idd_ua|nearest_errors) = } $log]]
         }
         set log [exec ngspice -b $deck 2>@1]
@@ -176,6 +177,10 @@ namespace eval ::apart::test::calculator {
     test calculator-3.4 {a tie with the nearest template counts as a miss} -body {
         stand_in {10 250 230 230} t2
     } -result {90 1.2 2}
+
+    test calculator-3.7 {readings 2 pA apart are no tie, and 0.5 pA apart are one} -body {
+        list [lindex [stand_in {10 250 230 230.002} t2] 2] [lindex [stand_in {10 250 230 230.0005} t2] 2]
+    } -result {0 2}
 
     test calculator-3.5 {the worst error is picked whichever case comes first} -body {
         list [lindex [stand_in {-300 250 230 260} t2] 0] [lindex [stand_in {10 250 230 60} t2] 0]
@@ -271,23 +276,29 @@ namespace eval ::apart::test::calculator {
         ::apart::calculator::vdd_bench $kit $design $cases cmd
     } -returnCodes error -result {case full_scale of the vdd bench has a distance of zero}
 
-    test calculator-3.6 {a sweep that ends before its last case fails the run and gives no figure} -body {
+    test calculator-3.6 {a transient that ends before its last case fails the run and gives no figure} -body {
         stand_in {10 250 230 260} t2 1
     } -result {1 1 0}
 
-    test calculator-4.7 {a sweep of the settle bench's finals that ends short fails the run} -body {
+    # A creep of 5e-7 A/s moves a reading by 0.05 nA in 100 us of hold.
+    test calculator-3.8 {a reading that still moves by 0.055 nA over the hold's end fails the run, and one of 0.045 nA does not} -body {
+        list [stand_in {10 250 230 260} t2 0 5.5e-7] [lrange [stand_in {10 250 230 260} t2 0 4.5e-7] 1 2]
+    } -result {{1 1 0} {0 1}}
+
+    test calculator-4.7 {a transient of the settle bench's finals that ends short fails the run} -body {
         set pattern [lrepeat 9 200e-9]
         set templates [lmap value $first_pixel {lreplace [lrepeat 9 100e-9] 0 0 $value}]
         set round {}
         foreach template $templates k {1 2 3 4 5 6 7 8 9} {
             lappend round [dict create name s_t$k pattern $pattern template $template set s template_name t$k nearest t1]
         }
-        set text [string map [list "dc vcase 0 8 1" "dc vcase 0 7 1" "vdd vdd 0 {vdd}" "vdd vdd 0 1.2" \
+        set text [::apart::calculator::settle_bench $kit $design $round cmd]
+        regexp -line {^tran (\S+) (\S+) 0 (\S+)$} $text line step stop
+        set text [string map [list $line "tran $step [expr {$stop * 0.8}] 0 $step" "vdd vdd 0 {vdd}" "vdd vdd 0 1.2" \
             "x1 vdd 0 u1 u2 u3 u4 u5 u6 u7 u8 u9 v1 v2 v3 v4 v5 v6 v7 v8 v9 out ibias edc" \
-            "bread 0 out i=100n\n[join [lmap pin {u1 u2 u3 u4 u5 u6 u7 u8 u9 v1 v2 v3 v4 v5 v6 v7 v8 v9 ibias} {string cat "r$pin $pin 0 1k"}] \n]"] \
-            [::apart::calculator::settle_bench $kit $design $round cmd]]
+            "bread 0 out i=100n\n[join [lmap pin {u1 u2 u3 u4 u5 u6 u7 u8 u9 v1 v2 v3 v4 v5 v6 v7 v8 v9 ibias} {string cat "r$pin $pin 0 1k"}] \n]"] $text]
         set code [catch {exec ngspice -b [written settle_short.sp [list $text]] 2>@1} log]
-        list $code [regexp -line {^settle bench: the sweep of finals ended before its last case} $log] [regexp -line {^settling_ns = } $log]
+        list $code [regexp -line {^settle bench: the transient of finals ended before its last case} $log] [regexp -line {^settling_ns = } $log]
     } -result {1 1 0}
 
     # the ripple stand-in on a stand-in output of 200 nA that moves by 2 %
@@ -344,6 +355,83 @@ namespace eval ::apart::test::calculator {
             cd $saved
         }
     } -returnCodes error -match glob -result {no sizing file build/sky130/sizing.tcl: run bin/apart *}
+
+    # divisor loop
+    test calculator-6.1 {the broken loop moves the ten copies' gates to dpb and keeps the diode's on dp} -body {
+        set text [::apart::calculator::broken $kit $design ".subckt sqdiv vdd vss u v d out ibias\n.ends sqdiv" 1]
+        list [regexp -all -line {^XMC?P(D\d|O)(_\d+)? \S+ dpb } $text] \
+            [regexp -all -line {^XMC?PD(_\d+)? \S+ dp } $text] \
+            [regexp {\nvprobe dp dpb dc 0 ac 0\niprobe 0 dp dc 0 ac 0\n\.ends edc$} $text] \
+            [string match ".subckt sqdiv *" $text]
+    } -result {160 16 1 1}
+
+    test calculator-6.2 {a divisor copy whose gate is not on dp fails} -body {
+        set saved [info body ::apart::calculator::geometry]
+        proc ::apart::calculator::geometry {kit design {cells {}}} \
+            [string map {"Composite PO pref dp out" "Composite PO pref bp out"} $saved]
+        try {
+            ::apart::calculator::broken $kit $design "" 1
+        } finally {
+            proc ::apart::calculator::geometry {kit design {cells {}}} $saved
+        }
+    } -returnCodes error -result {divisor copy MPO has its gate on bp, not dp}
+
+    # Rows that fall through one twice, at phases of -29 and -111 degrees
+    # by interpolation, in both orders.
+    test calculator-6.3 {the least phase margin over the falls through one, in either order} -body {
+        set steep {{1e4 1.5 -100} {2e4 0.5 -130}}
+        set gentle {{1e5 1.2 -20} {2e5 0.8 -40}}
+        lmap rows [list [concat {{1e3 0.9 -10}} $gentle $steep] [concat {{1e3 0.9 -10}} $steep $gentle]] {
+            lassign [::apart::simulate::crossing_margin $rows] frequency margin
+            set index [lsearch -exact $rows [lindex $steep 0]]
+            list [expr {$frequency > [lindex $rows $index 0] && $frequency < [lindex $rows $index+1 0]}] \
+                [format %.1f $margin]
+        }
+    } -result {{1 68.9} {1 68.9}}
+
+    test calculator-6.4 {a return ratio that never exceeds one has no crossing} -body {
+        ::apart::simulate::crossing_margin {{1e3 0.96 -1} {1e5 0.8 -66} {1e6 0.07 -295}}
+    } -result {}
+
+    # one loop result with the figures given and the others well inside
+    proc loop_result {args} {
+        set values [dict merge [dict create reading 600e-9 reference 600e-9 phase {} gain {4e5 10.0} peak 0.96] $args]
+        ::apart::calculator::loop_checks [dict create tt [dict create full_scale $values]]
+    }
+    proc passes {checked} {
+        lmap item [lindex $checked 0] {list [lindex $item 2] [lindex $item 6]}
+    }
+
+    test calculator-6.5 {each divisor loop limit with a case just inside and one just past it} -body {
+        list [passes [loop_result reading 541e-9 gain {4e5 6.1} phase {1e4 60.1}]] \
+            [passes [loop_result reading 659e-9 gain {4e5 5.9} phase {1e4 59.9}]] \
+            [passes [loop_result reading 539e-9]]
+    } -result {{{state_miss 1} {gain_margin_db 1} {phase_margin_deg 1}} {{state_miss 1} {gain_margin_db 0} {phase_margin_deg 0}} {{state_miss 0} {gain_margin_db 1}}}
+
+    test calculator-6.6 {a loop without a crossover reports the peak of its return ratio} -body {
+        string match "*no crossover, the return ratio peaks at 0.957, gain margin 10.0 dB at 4e+05 Hz" \
+            [lindex [loop_result peak 0.9568] 1]
+    } -result 1
+
+    test calculator-6.7 {a loop deck's missing or garbled reading fails} -body {
+        set path [file join $scratch reading.txt]
+        set channel [open $path w]
+        puts $channel "reading nan"
+        close $channel
+        list [catch {::apart::calculator::LoopReading $path} message] $message \
+            [catch {::apart::calculator::LoopReading [file join $scratch none.txt]}]
+    } -match glob -result {1 {*: no reading in "reading nan"} 1}
+
+    # At a nonzero distance the units return I_D^2/(I_D + I_0) in all, so
+    # the return ratio at low frequency is I_D/(I_D + I_0), 0.980 at 600 nA
+    # with the floor of 12.5 nA, with the phase of negative feedback.
+    test calculator-6.8 {the divisor loop at tt on the full-scale case against I_D/(I_D + I_0) at 1 kHz} -body {
+        set rows [::apart::simulate::parse_loop_gain [file join $root build sky130 calculator divisor_tt_full_scale.txt]]
+        lassign [lindex $rows 0] frequency magnitude phase
+        set floor [expr {[dict get $design ibias] / $::apart::calculator::bias_units}]
+        set expected [expr {600e-9 / (600e-9 + $floor)}]
+        list [expr {$frequency == 1e3}] [expr {abs($magnitude / $expected - 1) < 0.05}] [expr {abs($phase) < 10}]
+    } -result {1 1 1}
 
     file delete -force $scratch
     cleanupTests

@@ -134,6 +134,25 @@ proc ::apart::Calculator {kit design geometry command} {
     ::apart::calculator::write_benches $kit $design [file join benches $name] $command
 }
 
+# The divisor loop's margins at every corner, printed and written to the
+# calculator's report, and asserted.
+proc ::apart::DivisorLoop {kit design geometry build} {
+    set result [::apart::calculator::divisor_loop $kit $design $geometry [file join $build calculator]]
+    lassign [::apart::calculator::loop_checks $result] figures text
+    puts $text
+    set channel [open [file join $build calculator_report.txt] w]
+    puts $channel $text
+    close $channel
+    set failed [lmap item $figures {
+        lassign $item case corner figure value relation limit pass
+        if {$pass} continue
+        format "%s at %s: %s = %.4g against %s %.4g" $case $corner $figure $value $relation $limit
+    }]
+    if {[llength $failed]} {
+        return -code error "calculator assertion failed: [join $failed {; }]"
+    }
+}
+
 # The calculator alone, from the sizing file of an earlier run, so that a
 # change to the calculator's tables rebuilds without sizing the unit again.
 proc ::apart::calculator_main {kitfile} {
@@ -191,6 +210,7 @@ proc ::apart::main {kitfile} {
     ::apart::netlist::write $geometry [file join cells $name sqdiv.spice] $command [dict get $kit models scale]
     ::apart::benches::write $kit $design [file join benches $name] $command
     Calculator $kit $design $geometry $command
+    DivisorLoop $kit $design $geometry $build
     if {[::apart::layout::draws $geometry]} {
         ::apart::layout::write $geometry [file join layout $name sqdiv.tcl]
     } else {

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval ::apart::simulate {
-    namespace export models header operating loop_gain parse_operating parse_loop_gain phase_margin gain_margin
+    namespace export models header operating loop_gain parse_operating parse_loop_gain phase_margin gain_margin crossing_margin
 
     # passive corners as the combined library names its parameter files
     variable passive_names {nominal nom high high low low}
@@ -57,12 +57,12 @@ proc ::apart::simulate::Section {library section} {
     return $lines
 }
 
-# Models, temperature and supply of one condition {name process vdd temp
-# passives}. A passive section of the device library itself carries typical
-# devices (the SKY130 combined library), so the process section's passive
-# files are swapped instead; passive sections of other libraries are loaded
-# beside the process section.
-proc ::apart::simulate::header {kit condition} {
+# Models, temperature, supply and options of one condition {name process
+# vdd temp passives}. A passive section of the device library itself
+# carries typical devices (the SKY130 combined library), so the process
+# section's passive files are swapped instead; passive sections of other
+# libraries are loaded beside the process section.
+proc ::apart::simulate::header {kit condition {options "gmin=1e-15 reltol=1e-4 gminsteps=0"}} {
     lassign $condition name process vdd temp passives
     set library [dict get $kit models library]
     set section [dict get $kit models sections $process]
@@ -78,7 +78,7 @@ proc ::apart::simulate::header {kit condition} {
             lappend lines ".lib $file $part"
         }
     }
-    lappend lines ".temp $temp" ".param vdd=$vdd" ".option gmin=1e-15 reltol=1e-4 gminsteps=0"
+    lappend lines ".temp $temp" ".param vdd=$vdd" ".option $options"
     return $lines
 }
 
@@ -199,18 +199,26 @@ proc ::apart::simulate::loop_gain {kit condition netlist cases ibias data {nodes
             "id$label source d$label [format %.6g $d]" "ib$label source ibias$label [format %.6g $ibias]" \
             "vout$label out$label 0 $out"
         set low [string tolower $loop]
-        set probe v.x$label.vprobe
-        set inject i.x$label.iprobe
-        lappend control "alter @$probe\[acmag\] = 1" "ac dec 20 1e4 1e9" \
-            "let vx1 = v(x$label.buffer$low)" "let ix1 = i($probe)" "set first = \$curplot" \
-            "alter @$probe\[acmag\] = 0" "alter @$inject\[acmag\] = 1" "ac dec 20 1e4 1e9" \
-            "let vx2 = v(x$label.buffer$low)" "let ix2 = i($probe)" "alter @$inject\[acmag\] = 0" \
-            "let ratio = -1/(1-1/(2*(vx2*{\$first}.ix1 - {\$first}.vx1*ix2) + {\$first}.vx1 + ix2))" \
-            "let magnitude = mag(ratio)" "let phase = 180/pi*cph(ratio)" \
-            "wrdata ${data}_$label.txt magnitude phase" "destroy all"
+        lappend control {*}[Tian x$label buffer$low "dec 20 1e4 1e9" ${data}_$label.txt]
     }
     lappend lines .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" {*}$control .endc .end
     join $lines \n
+}
+
+# The control lines of Tian's method on a loop broken inside instance:
+# a zero-volt probe vprobe from the driving node to the driven one, and a
+# current source iprobe into the driving node. The return ratio goes to
+# file as magnitude and phase per frequency.
+proc ::apart::simulate::Tian {instance node sweep file} {
+    set probe v.$instance.vprobe
+    set inject i.$instance.iprobe
+    list "alter @$probe\[acmag\] = 1" "ac $sweep" \
+        "let vx1 = v($instance.$node)" "let ix1 = i($probe)" "set first = \$curplot" \
+        "alter @$probe\[acmag\] = 0" "alter @$inject\[acmag\] = 1" "ac $sweep" \
+        "let vx2 = v($instance.$node)" "let ix2 = i($probe)" "alter @$inject\[acmag\] = 0" \
+        "let ratio = -1/(1-1/(2*(vx2*{\$first}.ix1 - {\$first}.vx1*ix2) + {\$first}.vx1 + ix2))" \
+        "let magnitude = mag(ratio)" "let phase = 180/pi*cph(ratio)" \
+        "wrdata $file magnitude phase" "destroy all"
 }
 
 # Starting voltages for the operating point. The models' junctions admit a
@@ -283,6 +291,16 @@ proc ::apart::simulate::phase_margin {rows} {
     if {[lindex $rows 0 1] <= 1.0} {
         return -code error "the loop gain is [lindex $rows 0 1] at [lindex $rows 0 0] Hz, not above one"
     }
+    set least [crossing_margin $rows]
+    if {$least eq {}} {
+        return -code error "the loop gain never falls through one below [lindex $rows end 0] Hz"
+    }
+    return $least
+}
+
+# The least phase margin over the return ratio's falls through one, with
+# that crossing's frequency, or nothing where it never falls through one.
+proc ::apart::simulate::crossing_margin {rows} {
     set least {}
     foreach first [lrange $rows 0 end-1] second [lrange $rows 1 end] {
         lassign $first f1 m1 p1
@@ -302,9 +320,6 @@ proc ::apart::simulate::phase_margin {rows} {
                 set least [list $crossover $margin]
             }
         }
-    }
-    if {$least eq {}} {
-        return -code error "the loop gain never falls through one below [lindex $rows end 0] Hz"
     }
     return $least
 }
