@@ -589,7 +589,36 @@ Operating points of this netlist as commit 0776c6a writes it, with the sized sqd
      - 277 nA
      - -52 nA
 
-The summing node sat between 0.27 and 0.58 V at tt and ff. At ss the operating point lands in a state with I_D near zero, the PMOS divisor diode 0.1 V below vdd and the supply current of the wrong sign, and a 100 us transient from it stays there. Each unit then has only the floor of 12.5 nA as its divisor, far below the 200 nA that it is sized for. In that state the cascode bias vcb of unit 1 sits at 0.963 V, 0.14 V below vdd, and its forced nodes V_P and V_D at 0.26 and 0.27 V. A single unit at ss with the same inputs, its divisor stepped down from 600 nA to 12.5 nA by successive operating points, keeps vcb at 0.557 V and gives 187 nA. The unit therefore has a second state at a small divisor at ss, and the calculator's operating point and a 10 us ramp of vdd from zero followed by 90 us at 1.1 V both reach it. The floor or a start-up path must keep the units out of that state.
+The summing node sat between 0.27 and 0.58 V at tt and ff. At ss the operating point lands in a state with I_D near zero, the PMOS divisor diode 0.1 V below vdd and the supply current of the wrong sign, and a 100 us transient from it stays there. Each unit then has only the floor of 12.5 nA as its divisor, far below the 200 nA that it is sized for. In that state the cascode bias vcb of unit 1 sits at 0.963 V, 0.14 V below vdd, and its forced nodes V_P and V_D at 0.26 and 0.27 V. A single unit at ss with the same inputs, its divisor stepped down from 600 nA to 12.5 nA by successive operating points, keeps vcb at 0.557 V and gives 187 nA. The unit therefore has a second state at a small divisor at ss, and the calculator's operating point and a 10 us ramp of vdd from zero followed by 90 us at 1.1 V both reach it. The floor or a start-up path must keep the units out of that state. The sign-off benches of the present netlist, whose operating points ngspice solves with its own gmin and gmin stepping, reach the working state at ss in every case (Calculator benches). The second state still exists. The divisor loop's check below, with the unit checks' gmin of 1e-15 and no gmin stepping, brought the operating point at ss to 89.0 nA on the full-scale case and 91.0 nA on the case of 200 nA. The floor of vcb that finding R19 asks for is not built yet.
+
+The divisor loop
+~~~~~~~~~~~~~~~~
+
+The nine outputs return to the units as their divisor through the summing diode and the ten PMOS copies, and each unit's output falls as its divisor rises. At a nonzero distance the units return I_D^2/(I_D + I_0) in all, so the loop's return ratio at low frequency is I_D/(I_D + I_0), 0.980 at full scale with I_0 of 12.5 nA. The return ratio therefore stays near one over the loop's band, and the loop's margin is mostly its gain margin where the phase reaches -180 degrees.
+
+The sizing run checks the loop with ngspice at tt, ss and ff on the full-scale case, with the out pin at 0.4 V and the kit's wire load on the units' nets. The loop is broken by Tian's method at the gate line of the divisor copies, which move to a net of their own, joined to the diode's net by the probe, with the current injected at the diode's net. The check asserts that the operating point reads eq. 6 within a tenth, so that the margins belong to the working state, and applies the limits of the unit's loops: a gain margin of at least 6 dB, and a phase margin of at least 60 degrees wherever the return ratio falls through one. Its operating point is solved as in the benches, because the unit checks' solver setting reached the second state at ss, as above, and at tt read 188.9 nA on the case of 200 nA, where the benches read 192.9 nA. build/sky130/calculator_report.txt holds the figures, and tests/calculator.test holds the return ratio at 1 kHz at tt to I_D/(I_D + I_0) within 5 % and its phase to within 10 degrees of zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Reading
+     - Crossing of one
+     - Gain margin
+   * - tt
+     - 598.2 nA
+     - none, largest return ratio 0.957
+     - 8.1 dB at 364 kHz
+   * - ss
+     - 589.4 nA
+     - none, largest return ratio 0.947
+     - 8.5 dB at 391 kHz
+   * - ff
+     - 591.3 nA
+     - at 3.91 kHz, phase margin 177.4 degrees
+     - 8.5 dB at 356 kHz
+
+These figures come from build/sky130/calculator_report.txt of ``make`` at commit 8db2a2d. The same check with the case of 200 nA beside the full-scale one, run from build/sky130/sizing.tcl outside make while the check was written, gave gain margins of 9.3, 9.1 and 9.2 dB on that case, so only the full-scale case is kept. The check takes about 2 CPU-minutes at each corner, because each of its two AC runs solves the operating point again.
 
 Each unit is an instance of the subcircuit of its own geometry table. The tables are all the unit's own, so every unit instantiates sqdiv. A table that differs, as under the planted fault double_w_i3, gives that unit a subcircuit sqdiv_uK of its own in edc.spice. The fault repeats the MP record in the table of unit 3, so that unit 3 carries two MP instances. Because ``make edc_sky130`` does not size the unit again, the fault cannot trip a sizing assertion.
 
@@ -607,21 +636,25 @@ The benches take their cases from tests/cases/calculator.tcl through their own r
      - What it runs
      - Figures
    * - static.sp
-     - a DC sweep of a case index over the 99 cases (18 pairs and 9 recognition sets of 9 templates), with the out pin at 0.2 V and then at 0.6 V
-     - error_na_CASE for every case, error_na, error_pct, idd_ua, nearest_errors
+     - one transient through the 99 cases (18 pairs and 9 recognition sets of 9 templates) with the out pin at 0.2 V, and back through them at 0.6 V
+     - error_na_CASE for every case, error_na, error_pct, idd_ua, nearest_errors, drift_na
    * - settle.sp
-     - the pattern of the first recognition set with the nine templates recalled one per microsecond, three rounds of scanning and then a measured round, with the finals from a DC sweep over the round's cases
-     - settling_ns_CASE for every step, settling_ns
+     - the pattern of the first recognition set with the nine templates recalled one per microsecond, three rounds of scanning and then a measured round, with the finals from a transient through the round's cases
+     - settling_ns_CASE for every step, settling_ns, drift_na
    * - vdd.sp
-     - a DC sweep of vdd from 1.1 to 1.3 V at three cases of 600, 200 and 447 nA
-     - shift_pct_CASE, shift_pct
+     - one transient that steps vdd through 1.1, 1.15, 1.2, 1.25 and 1.3 V on each of three cases of 600, 200 and 447 nA
+     - shift_pct_CASE, shift_pct, drift_na
    * - ripple_sine.sp
      - the stand-in for the ripple rows, a 30 mV sine on vdd at 1 MHz and then at 20 MHz on the case of 200 nA
      - disturbance_1mhz_pct, disturbance_20mhz_pct
 
-Every input current of the static bench is a piecewise-linear function of the case index, so that one deck and one model load serve all 99 cases. That saves the set-up but not the points. In probes at tt made while the bench was written, separate operating points of the calculator fell back on gmin stepping and took 20 to 30 s each after a set-up of about 75 s, and a sweep of four cases in steps of one case fell back on gmin stepping at all four points and took 102 s. With the DC iteration limit itl2 raised to 400, the same sweep had not finished after twice that time and was stopped. The worse reading of the two out voltages counts for each case. A recognition set counts as a nearest error at each out voltage where the least reading is not at the expected template, or is shared with another template. The settle bench's steps are judged from 1 ns after the template edge to the end of the 1 us slot. A reading of 995 to 999 ns means that the output was still outside 2 % within the last 5 ns of the slot, the largest time step. The tests hold the benches' measurements on stand-in circuits with known outputs, including a 100 ns lag whose settling times of 351 and 461 ns come from a hand calculation.
+The static figures come from a transient that steps through the cases, one of the two ways the architecture allows, because signoff runs ngspice for SKY130 in its HSPICE compatibility mode (ngbehavior=hsa), where every point of a DC sweep is solved as a whole operating point and does not start from the point before. Each such point of the calculator fell back on gmin stepping and took 20 to 35 s at tt. In probes of a single unit made while the benches were rewritten, a DC sweep of 51 points of its u input took 56,723 Newton iterations in that mode, with gmin stepping at every point, and 1,219 iterations without it.
 
-The results below are from ``signoff sim signoff/edc_sky130.toml BENCH --schematic --corner C --samples 0`` with the benches and netlist of commit f0fba61, whose netlist differs from the present one only in its first comment line. The static and settle benches have since gained the guard against a short sweep described below, which changes no figure of a sweep that reaches its last case.
+Each case holds for a slot of 500 us. Its input currents ramp from the case before over the first 10 us, and gear integration with steps of up to 100 us, far longer than the circuit's time constants, carries the circuit to its operating point. The reading is taken at the slot's end. A run fails where any reading still moves by more than 0.05 nA over the last 100 us of its hold, and prints the largest such drift as drift_na. An exact match that follows a large distance recovers slowest. At tt the all-black match after the full-scale case read 3.8 nA 20 us after its ramp, 0.55 nA after 140 us and 0.21 nA after 2 ms, in a probe with steps of up to 10 us. The static bench visits the cases in reverse at 0.6 V, so that the out pin moves once. The worse reading of the two out voltages counts for each case. A recognition set counts as a nearest error at each out voltage where the least reading is not at the expected template, or where another template reads within 1 pA of it, ngspice's current tolerance. The settle bench's steps are judged from 1 ns after the template edge to the end of the 1 us slot. A reading of 995 to 999 ns means that the output was still outside 2 % within the last 5 ns of the slot, the largest time step. The tests hold the benches' measurements on stand-in circuits with known outputs, including a 100 ns lag whose settling times of 351 and 461 ns come from a hand calculation, and a reading that creeps by 0.055 nA and by 0.045 nA over the last 100 us.
+
+The transient agrees with the operating points. At tt the static bench read 8.4665 nA as its largest error and 36.5125 uA of supply, where the DC sweep of commit f0fba61 had read 8.46645 nA and 36.5125 uA, and its full-scale case read -2.5218 nA against -2.52176 nA.
+
+The results below are from ``signoff sim signoff/edc_sky130.toml BENCH --schematic --corner C --samples 0`` at commit 8db2a2d, apart from the ripple stand-in, whose bench is unchanged since commit f0fba61 and whose figures come from that commit's runs.
 
 .. list-table::
    :header-rows: 1
@@ -634,27 +667,27 @@ The results below are from ``signoff sim signoff/edc_sky130.toml BENCH --schemat
    * - static error
      - 24 nA
      - 8.47 nA
-     - not measured, the sweep stopped at case 47
-     - 9.28 nA, run voided by ngspice errors
+     - 11.81 nA
+     - 9.28 nA
    * - supply current
      - 40 uA
      - 36.5 uA
-     - not measured
-     - 37.3 uA, run voided
+     - 35.5 uA
+     - 37.3 uA
    * - nearest errors
      - 0
      - 0
-     - not measured
-     - 0, run voided
+     - 0
+     - 0
    * - settling
      - 600 ns
-     - 999 ns, no step settled in its slot
-     - 999 ns, one step settled, in 950 ns
-     - 999 ns, two steps settled, in 620 and 970 ns
-   * - vdd_shift
+     - 999 ns
+     - 999 ns
+     - 999 ns
+   * - vdd shift
      - 2 %
      - 0.056 %
-     - 5.76 %
+     - 0.162 %
      - 0.038 %
    * - ripple stand-in, 1 MHz
      - 3 % (locked rows on the aggressor bench)
@@ -667,11 +700,15 @@ The results below are from ``signoff sim signoff/edc_sky130.toml BENCH --schemat
      - 14.18 %
      - 11.65 %
 
-At tt the static bench meets its three rows on the schematic. The largest error is -8.47 nA at the one-pixel case pixel_black_p1 against 24 nA, the supply is 36.5 uA against 40 uA, and every recognition set finds its nearest template at both out voltages. The exact matches read 0.22 to 0.27 nA and the full-scale case -2.52 nA. At ff the bench ran to its end and printed 9.28 nA at the full-scale case, 37.3 uA and no nearest error, with the exact matches at 5.93 nA. signoff did not judge the ff figures, because ngspice printed five errors during gmin stepping, where the voltage term of the poly resistor's body, (bq2 |V| Efac)**2 in the kit's res_xhigh_po model, overflowed at a Newton iterate far from the solution, and signoff voids a run with any ngspice error. signoff/sqdiv_sky130.toml sets reltol=1e-4 because of the same term, and signoff/edc_sky130.toml keeps it. At ss the first sweep stopped at case 47, where source stepping and the transient start both failed, and that run went on to print figures from its short sweep, which signoff voided. Both benches now stop the run with an error, before any figure, when a sweep ends before its last case.
+The static bench meets its three rows at every corner on the schematic. At tt the largest error is -8.47 nA at the one-pixel case pixel_black_p1 and the exact matches read 0.23 to 0.27 nA. At ff the largest is -9.28 nA at the full-scale case, with the exact matches at 5.93 nA. At ss it is -11.81 nA at the full-scale case. Every recognition set finds its nearest template at both out voltages at every corner. The largest drift was 0.022 nA, at ss.
 
-The settle row fails because each unit inside the calculator settles in about 1 us, as the unit's own step bench shows. At ss the vdd shift comes from the case of 200 nA, 5.76 % against 0.16 % and 1.48 % for the other two cases. The ripple stand-in reads three to five times the limit at every corner, as finding R24 of the review expects of gate networks and loops referenced to ground.
+The settle row fails because each unit inside the calculator settles in about 1 us, as the unit's own step bench shows, and no step of the measured round settles within its slot at any corner. The vdd shift is met at every corner. The DC sweep of the earlier vdd bench had read 5.76 % at ss on the case of 200 nA, where the transient reads 0.070 %. The ripple stand-in reads three to five times the limit at every corner, as finding R24 of the review expects of gate networks and loops referenced to ground.
 
-The calculator's benches are not run in CI. The vdd bench took 10 CPU-minutes at tt, the settle bench with a 1 ns step did not finish in 30 CPU-minutes, and the static bench took about 118 CPU-minutes at tt and between 93 and 101 at ff, and the run at ss stopped after about 130. With three corners, a 20-sample Monte Carlo of the static bench and the fault's rerun of the static row, a sign-off run would take many CPU-hours against the 90 CPU-minutes of CI. ``signoff run signoff/edc_sky130.toml`` was therefore not run beyond its lock check, which passed.
+With the floor, the calculator solves I_D (I_D + I_0) = S + (I_D + I_0) E, where S is the sum of the squared differences and E the sum of the units' errors. At full scale the static bench's readings of 597.48, 588.19 and 590.72 nA at tt, ss and ff therefore imply E of 7.3, -11.1 and -6.1 nA, or 0.81, -1.24 and -0.67 nA a unit, the mirrors of the summing node and of the output copy included. The sizing report predicts 4.25, 3.87 and 2.39 nA at the unit's full-scale points, and operating points of the unit's netlist read 3.33, 3.16 and 1.17 nA there (Predicted error). The unit's figures are taken with the out pin at 0.2 or 0.6 V and a divisor of 600 nA, while inside the calculator each unit drains into the summing node and sees a divisor of I_D + I_0. The tool does not predict the calculator's error itself, and these three figures are the comparison that exists.
+
+The architecture adds a copy of I_0/2 at the output where it helps. It would move every reading up by 6.25 nA. From the readings above, the largest error would fall from 8.47 to about 6.5 nA at tt and from 11.81 to about 6.4 nA at ss, and rise from 9.28 to about 12.2 nA at ff, where the exact matches already read 5.93 nA. The largest over the three corners would rise from 11.81 to about 12.2 nA, so the copy is not added.
+
+In those runs, with nine runs sharing eight cores, the static bench took 474, 641 and 358 s at tt, ss and ff, the settle bench 414, 455 and 391 s and the vdd bench 63, 76 and 46 s. A sign-off run of the configuration holds 26 static runs (three corners, 20 Monte Carlo samples at tt and the fault's three), and so about three CPU-hours, against the 90 CPU-minutes of CI.
 
 Results
 -------

@@ -19,7 +19,7 @@ First review
      - The all-white exact match with the plain split leaves microampere terms that cancel only if M1, M2 and the M3 pair see one drain voltage within about 0.4 mV.
      - blocker
      - The plain split is not used. A class-B split with a standing current I_c keeps every term near I_c squared over I_D at a match. The sizing stage prints the exact-match residual from the characterised g_ds/I.
-     - The exact-match grid points of the transfer bench (u = v) at tt, ss and ff, and the residual lines of build/sky130/sizing_report.txt. The calculator's all-white and all-black cases belong to the calculator part.
+     - The exact-match grid points of the transfer bench (u = v) at tt, ss and ff, and the residual lines of build/sky130/sizing_report.txt. In the calculator, the exact_white and exact_black cases of the static bench read 0.27 and 0.23 nA at tt, 0.11 and 0.10 nA at ss and 5.93 nA at ff (``signoff sim signoff/edc_sky130.toml static --schematic`` at commit 8db2a2d).
    * - R2
      - A floating-gate node driven only by its own device settles in microseconds (9 us for a 300 to 100 nA template step).
      - blocker
@@ -39,17 +39,17 @@ First review
      - A percentage row has no value at a zero reading.
      - major
      - The unit's transfer row is a percentage of 600 nA, so it holds at zero readings. The step bench has no zero slot.
-     - The calculator's benches, which will print zero slots in nanoamperes and list them in tests/misses.
+     - The calculator's static bench reads every case in nanoamperes against eq. 6, exact matches included, and its vdd bench refuses a case of zero distance (tests/calculator.test). The measured round of the settle bench holds no step of zero distance, and a step that has one prints its deviation in nanoamperes, which the stand-in test calculator-4.2 covers.
    * - R6
      - The ripple allowance used 1.4 mV where 3 % of current is n U_T ln(1.03), 0.8 mV at ss, and left out the output device.
      - major
      - Not built yet.
-     - The calculator and ripple bench parts.
+     - The ripple bench part. Until it exists, the calculator's stand-in ripple_sine bench, a 30 mV sine on vdd, reads 8.27 to 10.76 % at 1 MHz and 11.65 to 14.18 % at 20 MHz at tt, ss and ff (doc/design.rst, Calculator benches).
    * - R7
      - The planted fault could trip an assertion, be ignored by ngspice's mult, or change the netlist without the layout.
      - major
      - The netlist and layout writers read one geometry table. A repeated record in that table is a repeated instance in both views, which the layout writer's tests cover.
-     - tests/layout.test for the repeated record. The fault itself belongs to the calculator part.
+     - tests/layout.test for the repeated record, and the faults check of ``signoff run signoff/edc_sky130.toml`` with tests/faults/double_w_i3.patch, which repeats the MP record of unit 3 and is rebuilt by ``make edc_sky130`` without sizing (doc/design.rst, The calculator).
    * - R8
      - A one-bit adc_bridge cannot rank distances.
      - minor
@@ -80,11 +80,11 @@ Second review
    * - 1
      - Nonlinear DC elements let the floating gates drift with the history of a continuous scan.
      - The DC element is linear poly (sky130_fd_pr__res_xhigh_po_0p35). The sizing stage rejects any candidate whose conductance changes by more than 1 % over the largest voltage across it, which bars the pseudo-resistor pair. A settle bench from the continuous-scanning state belongs to the calculator part.
-     - The DC-element lines of the sizing report.
+     - The DC-element lines of the sizing report, and the settle bench, which starts its measured round after three rounds of recalls, 27 us of continuous scanning, and takes its finals from the static operating points (``signoff sim signoff/edc_sky130.toml settle --schematic`` at commit 8db2a2d, 999 ns at tt, ss and ff).
    * - 2
      - The output is never checked over the 0.2 to 0.6 V range of the out pin.
-     - Not built yet. The calculator's static bench will run at both ends of the range.
-     - The calculator part, listed in signoff/pending.
+     - The calculator's static bench reads every case with the out pin at 0.2 V and at 0.6 V and counts the worse reading.
+     - The static bench at tt, ss and ff (``signoff sim signoff/edc_sky130.toml static --schematic`` at commit 8db2a2d), which meets the static row at both ends.
    * - 3
      - No run covers skewed NMOS and PMOS corners, where a follower loses its headroom.
      - The kit dictionary holds sf and fs at both temperature limits and both supply limits, and every sizing assertion is applied there. The case held for the plan: at fs, 85 C the follower's V_GS left MP under 4 U_T until the standing current was raised.
@@ -130,7 +130,7 @@ The first unit missed its three binding rows. Runs of its netlist located the ca
    * - R14
      - The unit's row does not fit the calculator at full scale.
      - The sizing stage predicts the error at the two full-scale points with every drain at its own voltage and prints it against 2.7 nA at every condition. It is not asserted, because the unit misses it (4.25 nA at tt), and five netlist variants did not bring the schematic under 2.7 nA at all three corners (doc/design.rst, Attempts, which also breaks the error down into its translinear and mirror parts).
-     - The full-scale line of the sizing report, full_scale_na of the transfer bench, and the listed miss sizing-11.5.
+     - The full-scale line of the sizing report, full_scale_na of the transfer bench, and the listed miss sizing-11.5. In the calculator, the full-scale case of the static bench reads -2.52, -11.81 and -9.28 nA at tt, ss and ff against the 24 nA of the static row (``signoff sim`` at commit 8db2a2d).
    * - R15
      - The class-AB split is slower, not faster.
      - The split stays class-B. The rectifier feeds both forced loops alike, so its errors move both forced currents together.

@@ -586,7 +586,7 @@ proc ::apart::calculator::loop_deck {kit design netlist condition case data} {
     # The operating point is solved as in the benches, with ngspice's own
     # gmin and gmin stepping. With the unit checks' gmin of 1e-15 and no
     # gmin stepping it landed at ss in the second state of R19, with I_D
-    # near the floor, and read low at ff (doc/design.rst, The calculator).
+    # near the floor, and read low at tt (doc/design.rst, The divisor loop).
     lappend lines {*}[::apart::simulate::header $kit $condition reltol=1e-4]
     lappend lines $netlist "vdd vdd 0 $vdd" "vsource source 0 1.8" [Instance $count]
     foreach side {u v} key {pattern template} {

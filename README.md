@@ -6,7 +6,7 @@ Apart-Sizer is a Tcl sizing tool for weak-inversion translinear blocks on SKY130
 
 | Command | What it does |
 |---|---|
-| `make` | runs `bin/apart kits/sky130.tcl`: characterisation, sizing with its assertions and ngspice checks, and the netlist, bench and layout writers, the calculator's netlist included |
+| `make` | runs `bin/apart kits/sky130.tcl`: characterisation, sizing with its assertions and ngspice checks, and the netlist, bench and layout writers, the calculator's netlist and the check of its divisor loop included |
 | `make test` | runs `make` and then the test suite, tests/all.tcl, which ends with the line "N passed, N failed" |
 | `make sqdiv_sky130` | builds the unit's layout into build/layout with Magic |
 | `make signoff` | runs `signoff run signoff/sqdiv_sky130.toml` |
@@ -31,6 +31,7 @@ The project needs Tcl 8.6 with tcltest, GNU make, ngspice, Magic, netgen, the sk
 | build/sky130/sizing.tcl | sizing | the design choices and the per-unit geometry table |
 | build/sky130/sizing_report.txt | sizing | the choices and their predicted errors, the shared drain voltage, the supply current, each loop's crossover, phase margin and gain margin, the node times, the predicted error with every drain at its own voltage at every grid point, the full-scale figure, the mismatch bounds of eq. 32 and 36 at each corner, and every assertion at every corner and crossing |
 | build/sky130/check | sizing | the ngspice decks and logs of the loop-gain and operating-point checks |
+| build/sky130/calculator_report.txt, build/sky130/calculator | calculator check | the divisor loop's operating point, crossover, phase margin and gain margin at tt, ss and ff, and the decks and logs of that check |
 | cells/sky130/sqdiv.spice | netlist writer | the unit's schematic |
 | cells/sky130/edc.spice | calculator writer | the netlist of the nine-unit calculator, which instantiates sqdiv, with a subcircuit of its own for any unit whose geometry table differs |
 | benches/sky130/transfer.sp, step.sp | bench writer | the sign-off benches of the unit |
