@@ -620,6 +620,8 @@ The sizing run checks the loop with ngspice at tt, ss and ff on the full-scale c
 
 These figures come from build/sky130/calculator_report.txt of ``make`` at commit 8db2a2d. The same check with the case of 200 nA beside the full-scale one, run from build/sky130/sizing.tcl outside make while the check was written, gave gain margins of 9.3, 9.1 and 9.2 dB on that case, so only the full-scale case is kept. The check takes about 2 CPU-minutes at each corner, because each of its two AC runs solves the operating point again.
 
+The units' output devices drain through their cascodes, so their own drains sit at the shared drain voltage V_X inside each unit wherever the summing node lies. The cross-term sink MXO drains at the summing node itself, and its share of the error follows that node's voltage as it follows the out pin in the unit's transfer bench. The summing node is held by the composite diode alone, within the 0.2 to 0.6 V over which the unit's transfer row is met at both ends, and has no regulation of its own.
+
 Each unit is an instance of the subcircuit of its own geometry table. The tables are all the unit's own, so every unit instantiates sqdiv. A table that differs, as under the planted fault double_w_i3, gives that unit a subcircuit sqdiv_uK of its own in edc.spice. The fault repeats the MP record in the table of unit 3, so that unit 3 carries two MP instances. Because ``make edc_sky130`` does not size the unit again, the fault cannot trip a sizing assertion.
 
 The faults check of signoff was not run, because it reruns the static bench at three corners. An operating point at tt of the full-scale case (all white against all black, out pin at 0.2 V), run with ngspice outside signoff on the netlist that ``make edc_sky130`` writes with and without the patch applied, gave 598.7 nA without the fault and 567.6 nA with it. Against the 600 nA of eq. 6 that is -1.3 nA and -32.4 nA, so the fault moves this case past the 24 nA of the static row.
