@@ -26,8 +26,8 @@ namespace eval ::apart::calculator {
     variable static_drift 0.05e-9
 
     # Readings closer than ngspice's current tolerance are a tie. Two equal
-    # currents at different points of a sweep differ by the residue of
-    # their last Newton iterations.
+    # currents read at different times of a transient differ by the residue
+    # of their last Newton iterations.
     variable tie 1e-12
 
     # the sequencer's recall period, the scanning ahead of the measured
@@ -229,8 +229,8 @@ proc ::apart::calculator::distance {pattern template} {
 # pin at 0.2 V and then back through them at 0.6 V, and the worse reading
 # counts. Each case's slot ramps every input current from the case before
 # and then holds it, and its reading is taken at the slot's end. Gear
-# integration with steps far longer than the circuit's time constants
-# carries each case to its operating point.
+# integration with steps of up to static_step carries each case to its
+# operating point.
 proc ::apart::calculator::static_bench {kit design cases command} {
     variable tie
     variable static_slot
