@@ -591,6 +591,12 @@ Operating points of this netlist as commit 0776c6a writes it, with the sized sqd
 
 The summing node sat between 0.27 and 0.58 V at tt and ff. At ss the operating point lands in a state with I_D near zero, the PMOS divisor diode 0.1 V below vdd and the supply current of the wrong sign, and a 100 us transient from it stays there. Each unit then has only the floor of 12.5 nA as its divisor, far below the 200 nA that it is sized for. In that state the cascode bias vcb of unit 1 sits at 0.963 V, 0.14 V below vdd, and its forced nodes V_P and V_D at 0.26 and 0.27 V. A single unit at ss with the same inputs, its divisor stepped down from 600 nA to 12.5 nA by successive operating points, keeps vcb at 0.557 V and gives 187 nA. The unit therefore has a second state at a small divisor at ss, and the calculator's operating point and a 10 us ramp of vdd from zero followed by 90 us at 1.1 V both reach it. The floor or a start-up path must keep the units out of that state. The sign-off benches of the present netlist, whose operating points ngspice solves with its own gmin and gmin stepping, reach the working state at ss in every case (Calculator benches). The second state still exists. The divisor loop's check below, with the unit checks' gmin of 1e-15 and no gmin stepping, brought the operating point at ss to 89.0 nA on the full-scale case and 91.0 nA on the case of 200 nA. The floor of vcb that finding R19 asks for is not built yet.
 
+The units' output devices drain through their cascodes, so their own drains sit at the shared drain voltage V_X inside each unit wherever the summing node lies. The cross-term sink MXO drains at the summing node itself, and its share of the error follows that node's voltage as it follows the out pin in the unit's transfer bench. The summing node is held by the composite diode alone, within the 0.2 to 0.6 V over which the unit's transfer row is met at both ends, and has no regulation of its own.
+
+Each unit is an instance of the subcircuit of its own geometry table. The tables are all the unit's own, so every unit instantiates sqdiv. A table that differs, as under the planted fault double_w_i3, gives that unit a subcircuit sqdiv_uK of its own in edc.spice. The fault repeats the MP record in the table of unit 3, so that unit 3 carries two MP instances. Because ``make edc_sky130`` does not size the unit again, the fault cannot trip a sizing assertion.
+
+The faults check of ``signoff run signoff/edc_sky130.toml`` at commit 8db2a2d caught the fault on the static row. With it the static bench read 70.9, 71.2 and 71.1 nA at tt, ss and ff against 24 nA, and the full-scale case -33.5, -41.7 and -39.3 nA.
+
 The divisor loop
 ~~~~~~~~~~~~~~~~
 
@@ -620,12 +626,6 @@ The sizing run checks the loop with ngspice at tt, ss and ff on the full-scale c
 
 These figures come from build/sky130/calculator_report.txt of ``make`` at commit 8db2a2d. The same check with the case of 200 nA beside the full-scale one, run from build/sky130/sizing.tcl outside make while the check was written, gave gain margins of 9.3, 9.1 and 9.2 dB on that case, so only the full-scale case is kept. The check takes about 2 CPU-minutes at each corner, because each of its two AC runs solves the operating point again.
 
-The units' output devices drain through their cascodes, so their own drains sit at the shared drain voltage V_X inside each unit wherever the summing node lies. The cross-term sink MXO drains at the summing node itself, and its share of the error follows that node's voltage as it follows the out pin in the unit's transfer bench. The summing node is held by the composite diode alone, within the 0.2 to 0.6 V over which the unit's transfer row is met at both ends, and has no regulation of its own.
-
-Each unit is an instance of the subcircuit of its own geometry table. The tables are all the unit's own, so every unit instantiates sqdiv. A table that differs, as under the planted fault double_w_i3, gives that unit a subcircuit sqdiv_uK of its own in edc.spice. The fault repeats the MP record in the table of unit 3, so that unit 3 carries two MP instances. Because ``make edc_sky130`` does not size the unit again, the fault cannot trip a sizing assertion.
-
-The faults check of signoff was not run, because it reruns the static bench at three corners. An operating point at tt of the full-scale case (all white against all black, out pin at 0.2 V), run with ngspice outside signoff on the netlist that ``make edc_sky130`` writes with and without the patch applied, gave 598.7 nA without the fault and 567.6 nA with it. Against the 600 nA of eq. 6 that is -1.3 nA and -32.4 nA, so the fault moves this case past the 24 nA of the static row.
-
 Calculator benches
 ~~~~~~~~~~~~~~~~~~
 
@@ -644,7 +644,7 @@ The benches take their cases from tests/cases/calculator.tcl through their own r
      - the pattern of the first recognition set with the nine templates recalled one per microsecond, three rounds of scanning and then a measured round, with the finals from a transient through the round's cases
      - settling_ns_CASE for every step, settling_ns, drift_na
    * - vdd.sp
-     - one transient that steps vdd through 1.1, 1.15, 1.2, 1.25 and 1.3 V on each of three cases of 600, 200 and 447 nA
+     - one transient that steps vdd through 1.1, 1.15, 1.2, 1.25 and 1.3 V on each of three cases of 600, 200 and 447 nA, by a source in series with the corner's vdd
      - shift_pct_CASE, shift_pct, drift_na
    * - ripple_sine.sp
      - the stand-in for the ripple rows, a 30 mV sine on vdd at 1 MHz and then at 20 MHz on the case of 200 nA
@@ -710,7 +710,14 @@ With the floor, the calculator solves I_D (I_D + I_0) = S + (I_D + I_0) E, where
 
 The architecture adds a copy of I_0/2 at the output where it helps. It would move every reading up by 6.25 nA. From the readings above, the largest error would fall from 8.47 to about 6.5 nA at tt and from 11.81 to about 6.4 nA at ss, and rise from 9.28 to about 12.2 nA at ff, where the exact matches already read 5.93 nA. The largest over the three corners would rise from 11.81 to about 12.2 nA, so the copy is not added.
 
-In those runs, with nine runs sharing eight cores, the static bench took 474, 641 and 358 s at tt, ss and ff, the settle bench 414, 455 and 391 s and the vdd bench 63, 76 and 46 s. A sign-off run of the configuration holds 26 static runs (three corners, 20 Monte Carlo samples at tt and the fault's three), and so about three CPU-hours, against the 90 CPU-minutes of CI.
+In those runs, with nine runs sharing eight cores, the static bench took 474, 641 and 358 s at tt, ss and ff, the settle bench 414, 455 and 391 s and the vdd bench 63, 76 and 46 s.
+
+``signoff run signoff/edc_sky130.toml -j 6`` at commit 8db2a2d ran 29 simulations, whose run times add up to 361 minutes with six at a time on eight shared cores, and took 5,034 s. Its lock and faults checks passed. Its vdd bench gave no figure, because signoff requires a bench that the corners' vdd bears on to use {vdd}, and the bench then stepped the supply with its own source. The bench now puts a source in series with {vdd}, and ``signoff sim`` of it at tt, ss and ff gave the figures above again. The full run therefore does not fit the 90 CPU-minutes of CI, and .ci/run holds the static and vdd rows at tt on the schematic with ``signoff sim``.
+
+Mismatch of the calculator
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Monte Carlo row of the same sign-off run, 20 samples of the static bench at tt, read 20.9 to 82.8 % of full scale on 19 samples, with a mean of 44.9 %, a standard deviation of 15.9 % and 92.7 % at the mean plus 3 sigma, against the 6 % of the stretch row. Sample 8 was stopped after 50 CPU-minutes in its transient. The samples found 2 to 12 nearest errors and drew 34.5 to 49.3 uA. In samples 1 and 5 the exact matches read 157 to 340 nA and 105 to 191 nA. A single unit, run with ngspice outside signoff under the same mismatch models with four seeds, read 4.0, 2.3, 71 and 91 nA at the exact match (300, 300, 200) nA, 6.8, 1.6, 176 and 251 nA with the divisor at the floor of 12.5 nA, and 17.8, 55.6, 338 and 213 nA at (300, 100, 600) nA against 66.7 nA. The unit itself therefore fails under mismatch on some draws, and the calculator, whose divisor follows the sum of the units' outputs, carries that into every case. The cause within the unit has not been traced.
 
 Results
 -------
@@ -853,6 +860,6 @@ The wire load in kits/sky130.tcl was extracted from the layout of the second att
 
 After a step of the divisor from 600 to 200 nA with v above u, the output takes about 40 us to recover at ss after extraction and 10 to 20 us at tt. The test recovery-1.1 holds the schematic at ss to the transfer row's 6 nA within 10 us and is a listed miss, with 59.4 nA against 51.6 nA at rest.
 
-Mismatch of the unit was not simulated in this release. Only the translinear device was drawn, for the bounds of eq. 32 and 36 (Mismatch bounds).
+The unit's own sign-off configuration has no mismatch row, and its sizing draws mismatch only for the translinear device, for the bounds of eq. 32 and 36 (Mismatch bounds). Under the kit's mismatch models the unit and the calculator miss their figures by far on some draws (Mismatch of the calculator).
 
 A clean-clone run of .ci/run at commit 0776c6a, with the characterisation and sizing from an empty build, the test suite, the layout, the check of the committed views and both sign-off runs, took 980 s and 74 CPU-minutes on the 8-core development machine. The sign-off run of sqdiv_sky130 took 352 s of that, and that of sqdiv_sg13g2 1 s, because its benches do not exist yet.

@@ -252,7 +252,7 @@ namespace eval ::apart::test::calculator {
         set loads [lmap pin {u1 u2 u3 u4 u5 u6 u7 u8 u9 v1 v2 v3 v4 v5 v6 v7 v8 v9 ibias} {string cat "r$pin $pin 0 1k"}]
         set slope [join [lmap value $slopes index {0 1 2} {string cat "$index, ${value}n"}] {, }]
         set text [string map [list \
-            "vdd vdd 0 {vdd}" "vdd vdd 0 1.2\nrsupply vdd 0 1meg" \
+            "vdd vdd level {vdd}" ".param vdd=1.2\nvdd vdd level {vdd}\nrsupply vdd 0 1meg" \
             "x1 vdd 0 u1 u2 u3 u4 u5 u6 u7 u8 u9 v1 v2 v3 v4 v5 v6 v7 v8 v9 out ibias edc" \
             "bread 0 out i=200n + pwl(v(case), $slope) * (v(vdd) - 1.2)\n[join $loads \n]"] $text]
         set log [exec ngspice -b [written vdd_stand_in.sp [list $text]] 2>@1]
