@@ -49,7 +49,7 @@ First review
      - The planted fault could trip an assertion, be ignored by ngspice's mult, or change the netlist without the layout.
      - major
      - The netlist and layout writers read one geometry table. A repeated record in that table is a repeated instance in both views, which the layout writer's tests cover.
-     - tests/layout.test for the repeated record, and the faults check of ``signoff run signoff/edc_sky130.toml`` with tests/faults/double_w_i3.patch, which repeats the MP record of unit 3 and is rebuilt by ``make edc_sky130`` without sizing (doc/design.rst, The calculator).
+     - tests/layout.test for the repeated record, and the faults check of ``signoff run signoff/edc_sky130.toml`` with tests/faults/double_w_i3.patch, which repeats the MP record of unit 3 and is rebuilt by ``make edc_sky130`` without sizing. The run at commit 8db2a2d caught it, with the static error at 70.9 to 71.2 nA against 24 nA (doc/design.rst, The calculator).
    * - R8
      - A one-bit adc_bridge cannot rank distances.
      - minor
