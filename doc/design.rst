@@ -862,4 +862,4 @@ After a step of the divisor from 600 to 200 nA with v above u, the output takes 
 
 The unit's own sign-off configuration has no mismatch row, and its sizing draws mismatch only for the translinear device, for the bounds of eq. 32 and 36 (Mismatch bounds). Under the kit's mismatch models the unit and the calculator miss their figures by far on some draws (Mismatch of the calculator).
 
-A clean-clone run of .ci/run at commit 0776c6a, with the characterisation and sizing from an empty build, the test suite, the layout, the check of the committed views and both sign-off runs, took 980 s and 74 CPU-minutes on the 8-core development machine. The sign-off run of sqdiv_sky130 took 352 s of that, and that of sqdiv_sg13g2 1 s, because its benches do not exist yet.
+A clean-clone run of .ci/run at commit 3abfda6, with the characterisation and sizing from an empty build, the test suite, the layout, the check of the committed views, both sign-off runs of the unit and the calculator's static and vdd benches at tt, took 1,301 s and 69.3 CPU-minutes on the 8-core development machine. The test step took 47.8 CPU-minutes against its share of 18, and the unit's sign-off run 13.1 against 9, so the shares of R20 are not kept, although the total is inside 90. The calculator's step took 8.2 CPU-minutes.
