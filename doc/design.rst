@@ -650,9 +650,9 @@ The benches take their cases from tests/cases/calculator.tcl through their own r
      - the stand-in for the ripple rows, a 30 mV sine on vdd at 1 MHz and then at 20 MHz on the case of 200 nA
      - disturbance_1mhz_pct, disturbance_20mhz_pct
 
-The static figures come from a transient that steps through the cases, one of the two ways the architecture allows, because signoff runs ngspice for SKY130 in its HSPICE compatibility mode (ngbehavior=hsa), where every point of a DC sweep is solved as a whole operating point and does not start from the point before. Each such point of the calculator fell back on gmin stepping and took 20 to 35 s at tt. In probes of a single unit made while the benches were rewritten, a DC sweep of 51 points of its u input took 56,723 Newton iterations in that mode, with gmin stepping at every point, and 1,219 iterations without it.
+The static figures come from a transient that steps through the cases, one of the two ways the architecture allows, because signoff runs ngspice for SKY130 in its HSPICE compatibility mode (ngbehavior=hsa), where every point of a DC sweep is solved as a whole operating point and does not start from the point before. Each such point of the calculator fell back on gmin stepping and took 20 to 35 s at tt. In probes of a single unit of commit 14d788f's netlist, made while the benches were rewritten, a DC sweep of 51 points of its u input took 56,723 Newton iterations in that mode, with gmin stepping at every point, and 1,219 iterations without it.
 
-Each case holds for a slot of 500 us. Its input currents ramp from the case before over the first 10 us, and gear integration with steps of up to 100 us, far longer than the circuit's time constants, carries the circuit to its operating point. The reading is taken at the slot's end. A run fails where any reading still moves by more than 0.05 nA over the last 100 us of its hold, and prints the largest such drift as drift_na. An exact match that follows a large distance recovers slowest. At tt the all-black match after the full-scale case read 3.8 nA 20 us after its ramp, 0.55 nA after 140 us and 0.21 nA after 2 ms, in a probe with steps of up to 10 us. The static bench visits the cases in reverse at 0.6 V, so that the out pin moves once. The worse reading of the two out voltages counts for each case. A recognition set counts as a nearest error at each out voltage where the least reading is not at the expected template, or where another template reads within 1 pA of it, ngspice's current tolerance. The settle bench's steps are judged from 1 ns after the template edge to the end of the 1 us slot. A reading of 995 to 999 ns means that the output was still outside 2 % within the last 5 ns of the slot, the largest time step. The tests hold the benches' measurements on stand-in circuits with known outputs, including a 100 ns lag whose settling times of 351 and 461 ns come from a hand calculation, and a reading that creeps by 0.055 nA and by 0.045 nA over the last 100 us.
+Each case holds for a slot of 500 us. Its input currents ramp from the case before over the first 10 us, and gear integration with steps of up to 100 us, far longer than the circuit's time constants, carries the circuit to its operating point. The reading is taken at the slot's end. A run fails where any reading still moves by more than 0.05 nA over the last 100 us of its hold, and prints the largest such drift as drift_na. An exact match that follows a large distance recovers slowest. At tt the all-black match after the full-scale case read 3.8 nA 20 us after its ramp, 0.55 nA after 140 us and 0.21 nA after 2 ms, in a probe on the netlist of commit 14d788f with steps of up to 10 us. The static bench visits the cases in reverse at 0.6 V, so that the out pin moves once. The worse reading of the two out voltages counts for each case. A recognition set counts as a nearest error at each out voltage where the least reading is not at the expected template, or where another template reads within 1 pA of it, ngspice's current tolerance. The settle bench's steps are judged from 1 ns after the template edge to the end of the 1 us slot. A reading of 995 to 999 ns means that the output was still outside 2 % within the last 5 ns of the slot, the largest time step. The tests hold the benches' measurements on stand-in circuits with known outputs, including a 100 ns lag whose settling times of 351 and 461 ns come from a hand calculation, and a reading that creeps by 0.055 nA and by 0.045 nA over the last 100 us.
 
 The transient agrees with the operating points. At tt the static bench read 8.4665 nA as its largest error and 36.5125 uA of supply, where the DC sweep of commit f0fba61 had read 8.46645 nA and 36.5125 uA, and its full-scale case read -2.5218 nA against -2.52176 nA.
 
@@ -717,7 +717,7 @@ In those runs, with nine runs sharing eight cores, the static bench took 474, 64
 Mismatch of the calculator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The Monte Carlo row of the same sign-off run, 20 samples of the static bench at tt, read 20.9 to 82.8 % of full scale on 19 samples, with a mean of 44.9 %, a standard deviation of 15.9 % and 92.7 % at the mean plus 3 sigma, against the 6 % of the stretch row. Sample 8 was stopped after 50 CPU-minutes in its transient. The samples found 2 to 12 nearest errors and drew 34.5 to 49.3 uA. In samples 1 and 5 the exact matches read 157 to 340 nA and 105 to 191 nA. A single unit, run with ngspice outside signoff under the same mismatch models with four seeds, read 4.0, 2.3, 71 and 91 nA at the exact match (300, 300, 200) nA, 6.8, 1.6, 176 and 251 nA with the divisor at the floor of 12.5 nA, and 17.8, 55.6, 338 and 213 nA at (300, 100, 600) nA against 66.7 nA. The unit itself therefore fails under mismatch on some draws, and the calculator, whose divisor follows the sum of the units' outputs, carries that into every case. The cause within the unit has not been traced.
+The Monte Carlo row of the same sign-off run, 20 samples of the static bench at tt, read 20.9 to 82.8 % of full scale on 19 samples, with a mean of 44.9 %, a standard deviation of 15.9 % and 92.7 % at the mean plus 3 sigma, against the 6 % of the stretch row. Sample 8 was stopped after 50 CPU-minutes in its transient. The samples found 2 to 12 nearest errors and drew 34.5 to 49.3 uA. In samples 1 and 5 the exact matches read 157 to 340 nA and 105 to 191 nA. A single unit of the netlist of commit 8db2a2d, run with ngspice outside signoff under the same mismatch models with seeds 1 to 4, read 4.0, 2.3, 71 and 91 nA at the exact match (300, 300, 200) nA, 6.8, 1.6, 176 and 251 nA with the divisor at the floor of 12.5 nA, and 17.8, 55.6, 338 and 213 nA at (300, 100, 600) nA against 66.7 nA. The unit itself therefore fails under mismatch on some draws, and the calculator, whose divisor follows the sum of the units' outputs, carries that into every case. The cause within the unit has not been traced.
 
 Results
 -------

@@ -399,7 +399,7 @@ namespace eval ::apart::test::calculator {
         ::apart::calculator::loop_checks [dict create tt [dict create full_scale $values]]
     }
     proc passes {checked} {
-        lmap item [lindex $checked 0] {list [lindex $item 2] [lindex $item 6]}
+        lmap item [lindex $checked 0] {list [dict get $item figure] [dict get $item pass]}
     }
 
     test calculator-6.5 {each divisor loop limit with a case just inside and one just past it} -body {
@@ -407,6 +407,10 @@ namespace eval ::apart::test::calculator {
             [passes [loop_result reading 659e-9 gain {4e5 5.9} phase {1e4 59.9}]] \
             [passes [loop_result reading 539e-9]]
     } -result {{{state_miss 1} {gain_margin_db 1} {phase_margin_deg 1}} {{state_miss 1} {gain_margin_db 0} {phase_margin_deg 0}} {{state_miss 0} {gain_margin_db 1}}}
+
+    test calculator-6.9 {a divisor loop figure past its limit stops the run and names it} -body {
+        ::apart::Assert calculator [lindex [loop_result gain {4e5 5.9}] 0]
+    } -returnCodes error -result {calculator assertion failed: full_scale at tt: gain_margin_db = 5.9 against min 6}
 
     test calculator-6.6 {a loop without a crossover reports the peak of its return ratio} -body {
         string match "*no crossover, the return ratio peaks at 0.957, gain margin 10.0 dB at 4e+05 Hz" \

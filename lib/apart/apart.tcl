@@ -143,13 +143,19 @@ proc ::apart::DivisorLoop {kit design geometry build} {
     set channel [open [file join $build calculator_report.txt] w]
     puts $channel $text
     close $channel
+    Assert calculator $figures
+}
+
+# Raises an error naming every figure of a list of check dicts that
+# failed, as the stage called what reports it.
+proc ::apart::Assert {what figures} {
     set failed [lmap item $figures {
-        lassign $item case corner figure value relation limit pass
-        if {$pass} continue
-        format "%s at %s: %s = %.4g against %s %.4g" $case $corner $figure $value $relation $limit
+        if {[dict get $item pass]} continue
+        format "%s at %s: %s = %.4g against %s %.4g" [dict get $item device] [dict get $item condition] \
+            [dict get $item figure] [dict get $item value] [dict get $item relation] [dict get $item limit]
     }]
     if {[llength $failed]} {
-        return -code error "calculator assertion failed: [join $failed {; }]"
+        return -code error "$what assertion failed: [join $failed {; }]"
     }
 }
 
@@ -195,14 +201,7 @@ proc ::apart::main {kitfile} {
     puts $channel $text
     close $channel
 
-    set failed [lmap item [dict get $result figures] {
-        if {[dict get $item pass]} continue
-        format "%s at %s: %s = %.4g against %s %.4g" [dict get $item device] [dict get $item condition] \
-            [dict get $item figure] [dict get $item value] [dict get $item relation] [dict get $item limit]
-    }]
-    if {[llength $failed]} {
-        return -code error "sizing assertion failed: [join $failed {; }]"
-    }
+    Assert sizing [dict get $result figures]
 
     # the sizing file is written last, so that make sees a whole run
     set design [dict get $result design]

@@ -663,7 +663,7 @@ proc ::apart::calculator::LoopReading {path} {
 # The divisor loop's assertions at each corner and case: the reading lies
 # within the state tolerance of eq. 6, and the loop keeps the unit loops'
 # phase margin at every fall through one and their gain margin. A list of
-# {case corner figure value relation limit pass} and a report text.
+# check dicts as the sizing stage writes them, and a report text.
 proc ::apart::calculator::loop_checks {result} {
     variable state_tolerance
     set figures {}
@@ -673,15 +673,13 @@ proc ::apart::calculator::loop_checks {result} {
             set reading [expr {[dict get $values reading] * 1e9}]
             set reference [expr {[dict get $values reference] * 1e9}]
             set miss [expr {abs($reading - $reference) / $reference}]
-            lappend figures [list $name $corner state_miss $miss max $state_tolerance [expr {$miss <= $state_tolerance}]]
+            ::apart::sizing::check figures $name $corner state_miss $miss max $state_tolerance
             lassign [dict get $values gain] gain_frequency gain
-            lappend figures [list $name $corner gain_margin_db $gain min $::apart::sizing::gain_limit \
-                [expr {$gain >= $::apart::sizing::gain_limit}]]
+            ::apart::sizing::check figures $name $corner gain_margin_db $gain min $::apart::sizing::gain_limit
             set phase [dict get $values phase]
             if {[llength $phase]} {
                 lassign $phase crossover margin
-                lappend figures [list $name $corner phase_margin_deg $margin min $::apart::sizing::phase_limit \
-                    [expr {$margin >= $::apart::sizing::phase_limit}]]
+                ::apart::sizing::check figures $name $corner phase_margin_deg $margin min $::apart::sizing::phase_limit
                 set crossing [format "crossover %.3g Hz, phase margin %.1f deg" $crossover $margin]
             } else {
                 set crossing [format "no crossover, the return ratio peaks at %.3f" [dict get $values peak]]
