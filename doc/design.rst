@@ -712,7 +712,7 @@ The architecture adds a copy of I_0/2 at the output where it helps. It would mov
 
 In those runs, with nine runs sharing eight cores, the static bench took 474, 641 and 358 s at tt, ss and ff, the settle bench 414, 455 and 391 s and the vdd bench 63, 76 and 46 s.
 
-``signoff run signoff/edc_sky130.toml -j 6`` at commit 8db2a2d ran 29 simulations, whose run times add up to 361 minutes with six at a time on eight shared cores, and took 5,034 s. Its lock and faults checks passed. Its vdd bench gave no figure, because signoff requires a bench that the corners' vdd bears on to use {vdd}, and the bench then stepped the supply with its own source. The bench now puts a source in series with {vdd}, and ``signoff sim`` of it at tt, ss and ff gave the figures above again. The full run therefore does not fit the 90 CPU-minutes of CI, and .ci/run holds the static and vdd rows at tt on the schematic with ``signoff sim``.
+``signoff run signoff/edc_sky130.toml -j 6`` at commit 8db2a2d ran 29 simulations, whose run times add up to 361 minutes with six at a time on eight shared cores, and took 5,034 s. Its lock and faults checks passed. Its vdd bench gave no figure, because signoff requires a bench that the corners' vdd bears on to use {vdd}, and the bench then stepped the supply with its own source. The bench now puts a source in series with {vdd}, and ``signoff sim`` of it at tt, ss and ff gave the figures above again. The full run therefore does not fit the 90 CPU-minutes of CI, and .ci/run holds the vdd row at tt on the schematic with ``signoff sim`` (Known weaknesses).
 
 Mismatch of the calculator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -862,4 +862,4 @@ After a step of the divisor from 600 to 200 nA with v above u, the output takes 
 
 The unit's own sign-off configuration has no mismatch row, and its sizing draws mismatch only for the translinear device, for the bounds of eq. 32 and 36 (Mismatch bounds). Under the kit's mismatch models the unit and the calculator miss their figures by far on some draws (Mismatch of the calculator).
 
-A clean-clone run of .ci/run at commit 3abfda6, with the characterisation and sizing from an empty build, the test suite, the layout, the check of the committed views, both sign-off runs of the unit and the calculator's static and vdd benches at tt, took 1,301 s and 69.3 CPU-minutes on the 8-core development machine. The test step took 47.8 CPU-minutes against its share of 18, and the unit's sign-off run 13.1 against 9, so the shares of R20 are not kept, although the total is inside 90. The calculator's step took 8.2 CPU-minutes.
+A clean-clone run of .ci/run at commit 3abfda6, with the characterisation and sizing from an empty build, the test suite, the layout, the check of the committed views, both sign-off runs of the unit and the calculator's static and vdd benches at tt, took 1,301 s and 69.3 CPU-minutes on the 8-core development machine. The test step took 47.8 CPU-minutes against its share of 18, and the unit's sign-off run 13.1 against 9, so the shares of R20 are not kept, although the total is inside 90. The calculator's step took 8.2 CPU-minutes. A later clean-clone run at commit d169412, with the same steps, took 1,888 s and 100.1 CPU-minutes, with 68.3 for the tests, 19.7 for the unit's sign-off and 12.0 for the calculator, because the same work cost more CPU on the shared machine at that time. .ci/run therefore holds only the calculator's vdd row at tt, and its static rows are checked outside CI.
