@@ -846,6 +846,47 @@ namespace eval ::apart::test::sizing {
         ::apart::sizing::predicted_settling 200e-9 100e-9 0.0 200e-9 {} {}
     } -returnCodes error -result {no settling band or loop time at a final difference of 200e-9 A}
 
+    test sizing-15.1 {the floor points are exact matches at both ends of the input range with the divisor at ibias/4} -body {
+        lmap point [::apart::sizing::floor_points $kit [dict create ibias 50e-9]] {
+            lmap current $point {format %.1f [expr {$current * 1e9}]}
+        }
+    } -result {{100.0 100.0 12.5} {300.0 300.0 12.5}}
+
+    # two operating points, each with a translinear device, its cascode and
+    # a sink
+    proc floor_points_at {first second} {
+        dict create \
+            0 [dict create devices [dict create XMD $first XM1_2 0.3 XMCD 0.5 XMBX 0.01]] \
+            1 [dict create devices [dict create XMD 0.3 XM1_2 [expr {-$second}] XMCD 0.5 XMBX 0.01]]
+    }
+    variable floor_saturated {XMD pfet any XM1_2 pfet any XMCD pfet any XMBX nfet any}
+
+    test sizing-15.2 {the least translinear V_SD at the floor in either order, the cascode and the sink left out} -body {
+        set limit [expr {4.0 * [::apart::fit::thermal_voltage 85]}]
+        lmap {first second} [list 0.20 0.12 0.12 0.20] {
+            set item [::apart::sizing::LeastTranslinear [floor_points_at $first $second] $floor_saturated $limit]
+            list [dict get $item device] [dict get $item value]
+        }
+    } -result {{M1_2 0.12} {MD 0.12}}
+
+    test sizing-15.3 {a translinear V_SD just past 4 U_T at 85 C fails its check and one just inside passes} -body {
+        set limit [expr {4.0 * [::apart::fit::thermal_voltage 85]}]
+        lmap value [list [expr {$limit - 1e-4}] [expr {$limit + 1e-4}]] {
+            set item [::apart::sizing::LeastTranslinear [floor_points_at $value 0.3] $floor_saturated $limit]
+            set figures {}
+            ::apart::sizing::check figures [dict get $item device] ss_hot floor_saturation_v [dict get $item value] min $limit
+            dict get [lindex $figures 0] pass
+        }
+    } -result {0 1}
+
+    test sizing-15.4 {operating points without a translinear device fail} -body {
+        ::apart::sizing::LeastTranslinear [dict create 0 [dict create devices {XMCD 0.5}]] {XMCD pfet any} 0.1
+    } -returnCodes error -result {no translinear device in the operating points}
+
+    test sizing-15.5 {an operating point that lacks a translinear device's V_SD fails} -body {
+        ::apart::sizing::LeastTranslinear [dict create 0 [dict create devices {XMCD 0.5}]] {XMD pfet any XMCD pfet any} 0.1
+    } -returnCodes error -match glob -result {key "XMD" not known in dictionary}
+
     cleanupTests
 }
 namespace delete ::apart::test::sizing

@@ -74,8 +74,8 @@ proc ::apart::report {result {kind follower}} {
     dict for {name entry} [dict get $result report] {
         lassign [dict get $entry drains] low high
         set loops [dict get $entry loops]
-        lappend lines [format "%-13s V_X: translinear V_SD %.3f to %.3f V; supply %.3g uA; loops P %.2f MHz %.1f deg %.1f dB, N %.2f MHz %.1f deg %.1f dB, D %.2f MHz %.1f deg %.1f dB, P in the step %.2f MHz %.1f deg %.1f dB, N in the step %.2f MHz %.1f deg %.1f dB, P at the step's top %.2f MHz %.1f deg %.1f dB" \
-            $name $low $high [expr {[dict get $entry supply] * 1e6}] \
+        lappend lines [format "%-13s V_X: translinear V_SD %.3f to %.3f V, at the floor at least %.3f V; supply %.3g uA; loops P %.2f MHz %.1f deg %.1f dB, N %.2f MHz %.1f deg %.1f dB, D %.2f MHz %.1f deg %.1f dB, P in the step %.2f MHz %.1f deg %.1f dB, N in the step %.2f MHz %.1f deg %.1f dB, P at the step's top %.2f MHz %.1f deg %.1f dB" \
+            $name $low $high [dict get $entry floor] [expr {[dict get $entry supply] * 1e6}] \
             {*}[concat {*}[lmap label {p n d s t u} {lassign [dict get $loops $label] f m g; list [expr {$f * 1e-6}] $m $g}]]]
         foreach {node values} [dict get $entry times] {
             lassign $values linear slew wired_linear wired_slew capacitance wire

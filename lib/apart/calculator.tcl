@@ -52,6 +52,12 @@ namespace eval ::apart::calculator {
     variable state_tolerance 0.1
 }
 
+# the floor I_0 that each divisor pin carries beside I_D
+proc ::apart::calculator::floor {design} {
+    variable bias_units
+    expr {[dict get $design ibias] / double($bias_units)}
+}
+
 # The calculator's geometry table. Nine units drive one summing node, whose
 # composite NMOS diode holds it within the out pin's range and mirrors I_D
 # into a PMOS diode. Ten PMOS copies of that diode feed the nine divisor

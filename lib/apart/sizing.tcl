@@ -127,6 +127,15 @@ proc ::apart::sizing::grid {kit} {
     return $points
 }
 
+# The calculator feeds each divisor pin I_D + I_0, so at an exact match a
+# unit runs on the floor I_0 alone, with u = v at either end of the range.
+proc ::apart::sizing::floor_points {kit design} {
+    set floor [::apart::calculator::floor $design]
+    lmap input [list [dict get $kit unit_current min] [dict get $kit unit_current max]] {
+        list $input $input $floor
+    }
+}
+
 # the step of the settling row: I_u from 200 to 300 nA at I_v 100 nA, I_D 200 nA
 proc ::apart::sizing::StepPoints {kit} {
     set low [dict get $kit unit_current min]
@@ -1177,12 +1186,35 @@ proc ::apart::sizing::translinear_instance {instance} {
     regexp {^XM(P|N|D|1|2|3A|3B)(_\d+)?$} $instance
 }
 
+# the translinear device of least V_SD over a set of operating points, as
+# a figure held to limit
+proc ::apart::sizing::LeastTranslinear {operating saturated limit} {
+    set figures {}
+    dict for {index values} $operating {
+        foreach {instance model when} $saturated {
+            if {[translinear_instance $instance]} {
+                lappend figures [dict create device [string range $instance 1 end] \
+                    value [expr {abs([dict get $values devices $instance])}] relation min limit $limit]
+            }
+        }
+    }
+    if {![llength $figures]} {
+        return -code error "no translinear device in the operating points"
+    }
+    worst $figures
+}
+
 # starting voltages of the nodes and buffer inputs at one point
 proc ::apart::sizing::Nodesets {kit devices design prediction name point} {
     lassign $point u v d
-    set nodes [dict get $prediction $name points [list $u $v $d] nodes]
     set role [::apart::kit::buffer_role $kit]
     set vdd [lindex [lsearch -inline -index 0 [::apart::kit::conditions $kit] $name] 2]
+    if {[dict exists $prediction $name points [list $u $v $d]]} {
+        set nodes [dict get $prediction $name points [list $u $v $d] nodes]
+    } else {
+        set translinear [device $devices $name $kit translinear [dict get $design translinear]]
+        set nodes [dict get [core_point $translinear $design $vdd $u $v $d] nodes]
+    }
     set result {}
     foreach loop {P N D} input [::apart::simulate::buffer_inputs $kit] {
         set low [string tolower $loop]
@@ -1211,8 +1243,10 @@ proc ::apart::sizing::ReadOperating {paths count} {
     return $result
 }
 
-# the operating points of the sized netlist at every condition
-proc ::apart::sizing::Operating {kit devices design prediction geometry directory} {
+# the operating points of the sized netlist at every condition, at the
+# grid points or at the {u v d} points given, each at both ends of the out
+# pin's range
+proc ::apart::sizing::Operating {kit devices design prediction geometry directory {grid {}}} {
     variable out_range
     set netlist [loaded_netlist $kit $geometry]
     set saturated [Saturated $geometry]
@@ -1220,9 +1254,12 @@ proc ::apart::sizing::Operating {kit devices design prediction geometry director
     foreach {instance model when} $saturated {
         lappend transistors $instance $model
     }
+    if {![llength $grid]} {
+        set grid [grid $kit]
+    }
     set points {}
     foreach out $out_range {
-        foreach point [grid $kit] {
+        foreach point $grid {
             lappend points [concat $point $out]
         }
     }
@@ -1415,6 +1452,11 @@ proc ::apart::sizing::size {kit devices passives directory {overrides {}}} {
         lassign [Operating $kit $devices $design $prediction $geometry [file join $directory operating]] operating points saturated
     }
 
+    # The floor points are kept apart from the grid, whose operating points
+    # place the followers.
+    lassign [Operating $kit $devices $design $prediction $geometry [file join $directory floor] \
+        [floor_points $kit $design]] floor
+
     set figures {}
     set report {}
     foreach condition [::apart::kit::conditions $kit] {
@@ -1473,6 +1515,11 @@ proc ::apart::sizing::size {kit devices passives directory {overrides {}}} {
             check figures [dict get $item device] $name driver_drain_v [dict get $item value] min [dict get $item limit]
         }
         check figures unit $name supply_a $supply max $supply_limit
+
+        # translinear V_SD with the divisor at the floor
+        set item [LeastTranslinear [dict get $floor $name] $saturated $limit]
+        check figures [dict get $item device] $name floor_saturation_v [dict get $item value] min $limit
+        dict set report $name floor [dict get $item value]
         dict set report $name drains [list [::tcl::mathfunc::min {*}$drains] [::tcl::mathfunc::max {*}$drains]]
         dict set report $name supply $supply
 
