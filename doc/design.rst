@@ -56,7 +56,7 @@ Every forced node (V_P, V_N, V_D) is driven by a two-stage loop. The forced devi
 Core and output
 ~~~~~~~~~~~~~~~
 
-All eleven translinear instances have the same pfet_01v8_lvt cascode from one bias, so every drain follows the same law of its own current, and the drain terms cancel to first order in the translinear loop. The bias is a diode of the cascode's type fed from the divisor input, so that at every divisor the drains span only the currents of that point. M1 and M2 reach the out pin through their cascodes. The M3 pair drains into a diode of an NMOS bottom device and a native top device, which holds the diode near the middle of the out pin's range, and a copy sinks 2 I_3 from the out pin.
+All eleven translinear instances have the same pfet_01v8_lvt cascode from one bias, so every drain follows the same law of its own current, and the drain terms cancel to first order in the translinear loop. The bias is a diode of the cascode's type fed from the divisor input, so that at every divisor the drains span only the currents of that point. A copy of the ibias diode, a single 0.42/6 um nfet_01v8 (MBXF), adds a floor to the bias diode's current, 12.3 nA at tt in the drain model. In the calculator an exact match leaves a unit only the floor I_0 at its divisor pin, and the bias diode's share of I_0 alone, about 1.6 nA, lies near its leakage at 85 C. M1 and M2 reach the out pin through their cascodes. The M3 pair drains into a diode of an NMOS bottom device and a native top device, which holds the diode near the middle of the out pin's range, and a copy sinks 2 I_3 from the out pin.
 
 Gate networks
 ~~~~~~~~~~~~~
@@ -130,12 +130,16 @@ The sizing stage writes the sized netlist and simulates it before any layout exi
 
 These check decks carry the kit's wire load, a capacitance to ground on each net of the unit (the wiring entry of kits/sky130.tcl). The figures were taken from the extraction of the unit's layout in a sign-off run. Without them the first compact layout rang after extraction at about 1.5 MHz and took 1.7 to 3 us to settle, while the sizing stage had found at least 60 degrees of phase margin in the same loops without wire load. Runs of the P loop's deck at tt and the step's low point, with the wire load taken off net by net, show the effect. With the Miller capacitors of this release the phase falls through -180 degrees at 2.8 MHz with the wire load and at 9.7 MHz without it, and most of the difference comes from xp, yp, qp and fp.
 
+Each deck starts its operating point from the predicted forced nodes, buffer inputs and cascode bias vcb. From such a start ngspice can settle on a solution with nodes hundreds of volts outside the rails, which the AC runs then read as a dead loop. A case whose return ratio is at most one at the lowest frequency is therefore run again with its start for vcb moved by 10 mV, at most three times, and the sizing report names every case that needed a further start. In the sizing run at the commit that adds the floor of vcb, the D loop at ff at its largest current read from its second start.
+
 The series resistor of each Miller capacitor is 100 um long. A longer one keeps the return ratio flat above its zero, and the rising output impedance of the follower then lifts it above one again near 12 MHz at -40 C. The gain-margin assertion guards that case.
 
 Assertions
 ----------
 
 The sizing stage asserts at the three corners and at the thirteen crossings of kits/sky130.tcl. The tightest value at the three corners is below, from the sizing report.
+
+The floor row takes operating points of the sized netlist with the divisor at the calculator's floor I_0 = ibias/4, 12.5 nA, and u = v at 100 and at 300 nA, the exact matches at which a unit of the calculator runs on the floor alone, with the out pin at 0.2 and 0.6 V. It holds the least translinear V_SD there to 4 U_T. These points are run apart from the grid, whose operating points correct the followers' input ranges. The tightest condition is fs at 85 C, where M3A keeps 0.147 V at 1.1 V against 0.1235 V.
 
 .. list-table::
    :header-rows: 1
@@ -157,19 +161,24 @@ The sizing stage asserts at the three corners and at the thirteen crossings of k
      - 21.5
    * - headroom of every transistor
      - at least 4 U_T
-     - 0.1245 V (M1)
-     - 0.108 V (M1)
+     - 0.1302 V (MA)
+     - 0.1253 V (MA)
      - 0.1347 V (MA)
+   * - translinear V_SD with the divisor at the floor
+     - at least 4 U_T
+     - 0.200 V (MD)
+     - 0.178 V (MD)
+     - 0.195 V (M2)
    * - follower input room
      - at least 4 U_T
-     - 0.371 V (P)
-     - 0.239 V (P)
-     - 0.2565 V (P)
+     - 0.3705 V (P)
+     - 0.240 V (P)
+     - 0.2557 V (P)
    * - supply current
      - at most 3.5 uA
-     - 3.305 uA
-     - 3.206 uA
-     - 3.405 uA
+     - 3.317 uA
+     - 3.218 uA
+     - 3.418 uA
    * - phase margin, every loop case
      - at least 60 deg
      - 70.0 deg (N)
@@ -214,17 +223,17 @@ The table holds the prediction against operating points of cells/sky130/sqdiv.sp
      - 0.18 and 0.16 nA
      - 0.16 and 0.36 nA
    * - mid-scale (200, 100, 400) nA
-     - 1.37 and 1.03 nA
-     - 2.08 and 1.77 nA
+     - 1.36 and 1.03 nA
+     - 2.09 and 1.78 nA
      - 0.48 and 0.15 nA
    * - full scale (300, 100, 600) nA
-     - 4.25 and 3.33 nA
-     - 3.87 and 3.16 nA
-     - 2.39 and 1.17 nA
+     - 4.24 and 3.32 nA
+     - 3.88 and 3.18 nA
+     - 2.39 and 1.16 nA
 
-The full-scale error of R14 is at most 2.7 nA. The predicted figure is 4.25 nA at tt and reaches 4.37 nA at ff_cold, so it is printed against that limit and not asserted in this release. The test sizing-11.5 holds it to the limit and is a listed miss. At full scale with the out pin at 0.2 V, the output sink runs at 0.2 V of V_DS while its diode's drain xm sits at 0.49 V. The cross-term mirror's share of the error, the diode's current less the sink's, is 1.74 nA of the predicted 4.25 nA at tt and 1.43 nA of the simulated 3.33 nA, and predict-2.4 holds the two within 0.5 nA. Evaluated with the sink's drain held at xm, the same model gives at most 2.51 nA at full scale over the sixteen conditions. The rest of the error is the translinear residual, whose breakdown is in Attempts.
+The full-scale error of R14 is at most 2.7 nA. The predicted figure is 4.24 nA at tt and reaches 4.37 nA at ff_cold, so it is printed against that limit and not asserted in this release. The test sizing-11.5 holds it to the limit and is a listed miss. At full scale with the out pin at 0.2 V, the output sink runs at 0.2 V of V_DS while its diode's drain xm sits at 0.49 V. The cross-term mirror's share of the error, the diode's current less the sink's, is 1.74 nA of the predicted 4.24 nA at tt and 1.43 nA of the simulated 3.32 nA, and predict-2.4 holds the two within 0.5 nA. Evaluated with the sink's drain held at xm, the same model gives at most 2.50 nA at full scale over the sixteen conditions. The rest of the error is the translinear residual, whose breakdown is in Attempts.
 
-The sizing stage also prints the transfer error of its own operating points of the sized netlist, the largest over the 54 bench points at each condition, against the row's 6 nA. It is not asserted. In the sizing report of ``make`` at the commit that added it, it is at most 5.85 nA at tt, ss and ff, and reaches -7.38 and -7.42 nA at fs_hot_low and fs_hot_high, both at (300, 100, 200) nA with the out pin at 0.6 V. The test sizing-11.7 holds every condition to the row and is a listed miss. The sign-off run covers the three corners only, and the crossing runs stand in signoff/pending (corners:*).
+The sizing stage also prints the transfer error of its own operating points of the sized netlist, the largest over the 54 bench points at each condition, against the row's 6 nA. It is not asserted. In the sizing report it is at most 5.76 nA at tt, ss and ff, and reaches -7.31 and -7.36 nA at fs_hot_low and fs_hot_high, both at (300, 100, 200) nA with the out pin at 0.6 V. The test sizing-11.7 holds every condition to the row and is a listed miss. The sign-off run covers the three corners only, and the crossing runs stand in signoff/pending (corners:*).
 
 The predicted settling of the step bench takes the P loop at the step's final point as one pole of time constant 1 / (2 pi f_c), from the loop-gain run there. The output goes as the square of the input difference, so the 2 % band of the output is a 1 % band of the difference. The other node times on the path, with their wire load, add in quadrature and their slew times add. The table compares the prediction with the step bench.
 
@@ -237,22 +246,22 @@ The predicted settling of the step bench takes the P loop at the step's final po
      - ff
      - Runs
    * - settling, predicted
-     - 2409 ns
-     - 2434 ns
-     - 2306 ns
+     - 2404 ns
+     - 2430 ns
+     - 2301 ns
      - sizing report
    * - settling, simulated
-     - 1199 ns schematic, 951 ns extracted
-     - 1197 ns extracted
-     - 1298 ns extracted
+     - 1195 ns schematic, 954 ns extracted
+     - 1211 ns extracted
+     - 1336 ns extracted
      - predict-3.1 at tt, sign-off run
    * - supply current, sizing stage and sign-off run
-     - 3.305 and 3.30 uA
-     - 3.206 and 3.21 uA
-     - 3.405 and 3.41 uA
+     - 3.317 and 3.32 uA
+     - 3.218 and 3.22 uA
+     - 3.418 and 3.42 uA
      - sizing report, sign-off run
 
-The prediction is twice the schematic's settling at tt, and the test predict-3.1, which allows 30 %, is a listed miss. The down step sets the predicted figure, 4.6 time constants of 392 ns with the wired node times of a and x3 added. The sizing report of commit b4da295, whose node times had neither wire load nor drain junctions, gave 1920 ns. The sign-off run settles the down step at tt in 951 ns and the up step in 848 ns against a predicted 1622 ns. The supply figure of the sizing stage is an operating point of the sized netlist, not a model.
+The prediction is twice the schematic's settling at tt, and the test predict-3.1, which allows 30 %, is a listed miss. The down step sets the predicted figure, 4.6 time constants of 390 ns with the wired node times of a and x3 added. The sizing report of commit b4da295, whose node times had neither wire load nor drain junctions, gave 1920 ns. The sign-off run settles the down step at tt in 954 ns and the up step in 831 ns against a predicted 1618 ns. The supply figure of the sizing stage is an operating point of the sized netlist, not a model.
 
 Mismatch bounds
 ---------------
@@ -284,7 +293,7 @@ The kit key templates is the number of stored templates. It equals K in this rel
 
 The paper writes ln I_H in eq. 32. The logarithm comes from eq. 30, whose currents are those of eq. 28 divided by I_s, so the tool takes ln(I_H/I_s) with I_s of eq. 12, the current at V_SG = 0. Eq. 31 sums three such logarithms, so the deviation it implies for one circuit is three times the one stated before eq. 32. The tool evaluates eq. 32 as printed.
 
-Both equations stack the largest current ratio I_H^2/I_L with one sign in every device of every unit, so they are bounds and not expected errors. The model's mismatch term moves the threshold only, and the true Delta n of this model is zero. The fitted Delta n, near 1e-3 of n, comes from the fit's current window, which takes other points of the 2 mV grid when the curve shifts (test mismatch-5.4), so eq. 32 here measures the resolution of the fit. The unit's translinear devices carry currents down to the standing current I_c, 12.5 nA at the smallest divisor (sizing report), which lies outside the paper's range of 100 to 300 nA.
+Both equations stack the largest current ratio I_H^2/I_L with one sign in every device of every unit, so they are bounds and not expected errors. The model's mismatch term moves the threshold only, and the true Delta n of this model is zero. The fitted Delta n, near 1e-3 of n, comes from the fit's current window, which takes other points of the 2 mV grid when the curve shifts (test mismatch-5.4), so eq. 32 here measures the resolution of the fit. The unit's translinear devices carry currents down to the standing current I_c, 12.5 nA at the smallest divisor of the grid (sizing report) and 0.78 nA with the divisor at the calculator's floor, which lie outside the paper's range of 100 to 300 nA.
 
 .. list-table::
    :header-rows: 1
@@ -589,7 +598,7 @@ Operating points of this netlist as commit 0776c6a writes it, with the sized sqd
      - 277 nA
      - -52 nA
 
-The summing node sat between 0.27 and 0.58 V at tt and ff. At ss the operating point lands in a state with I_D near zero, the PMOS divisor diode 0.1 V below vdd and the supply current of the wrong sign, and a 100 us transient from it stays there. Each unit then has only the floor of 12.5 nA as its divisor, far below the 200 nA that it is sized for. In that state the cascode bias vcb of unit 1 sits at 0.963 V, 0.14 V below vdd, and its forced nodes V_P and V_D at 0.26 and 0.27 V. A single unit at ss with the same inputs, its divisor stepped down from 600 nA to 12.5 nA by successive operating points, keeps vcb at 0.557 V and gives 187 nA. The unit therefore has a second state at a small divisor at ss, and the calculator's operating point and a 10 us ramp of vdd from zero followed by 90 us at 1.1 V both reach it. The floor or a start-up path must keep the units out of that state. The sign-off benches of the present netlist, whose operating points ngspice solves with its own gmin and gmin stepping, reach the working state at ss in every case (Calculator benches). The second state still exists. The divisor loop's check below, with the unit checks' gmin of 1e-15 and no gmin stepping, brought the operating point at ss to 89.0 nA on the full-scale case and 91.0 nA on the case of 200 nA. The floor of vcb that finding R19 asks for is not built yet.
+The summing node sat between 0.27 and 0.58 V at tt and ff. At ss the operating point lands in a state with I_D near zero, the PMOS divisor diode 0.1 V below vdd and the supply current of the wrong sign, and a 100 us transient from it stays there. Each unit then has only the floor of 12.5 nA as its divisor, far below the 200 nA that it is sized for. In that state the cascode bias vcb of unit 1 sits at 0.963 V, 0.14 V below vdd, and its forced nodes V_P and V_D at 0.26 and 0.27 V. A single unit at ss with the same inputs, its divisor stepped down from 600 nA to 12.5 nA by successive operating points, keeps vcb at 0.557 V and gives 187 nA. The unit therefore has a second state at a small divisor at ss, and the calculator's operating point and a 10 us ramp of vdd from zero followed by 90 us at 1.1 V both reach it. The floor or a start-up path must keep the units out of that state. The sign-off benches of the present netlist, whose operating points ngspice solves with its own gmin and gmin stepping, reach the working state at ss in every case (Calculator benches). The second state still exists. The divisor loop's check below, with the unit checks' gmin of 1e-15 and no gmin stepping, brought the operating point at ss to 89.0 nA on the full-scale case and 91.0 nA on the case of 200 nA, before the floor of vcb was added. The floor of vcb from ibias (Core and output) does not remove the state. An operating point of the calculator at ss on the full-scale case with the same solver setting, without wire load, run with ngspice outside the tool at the commit that adds the floor, read 51.8 nA with vcb of unit 1 at 0.962 V.
 
 The units' output devices drain through their cascodes, so their own drains sit at the shared drain voltage V_X inside each unit wherever the summing node lies. The cross-term sink MXO drains at the summing node itself, and its share of the error follows that node's voltage as it follows the out pin in the unit's transfer bench. The summing node is held by the composite diode alone, within the 0.2 to 0.6 V over which the unit's transfer row is met at both ends, and has no regulation of its own.
 
@@ -616,15 +625,15 @@ The sizing run checks the loop with ngspice at tt, ss and ff on the full-scale c
      - none, largest return ratio 0.957
      - 8.1 dB at 364 kHz
    * - ss
-     - 589.4 nA
+     - 589.5 nA
      - none, largest return ratio 0.947
      - 8.5 dB at 391 kHz
    * - ff
-     - 591.3 nA
-     - at 3.91 kHz, phase margin 177.4 degrees
+     - 591.2 nA
+     - at 6.04 kHz, phase margin 176.0 degrees
      - 8.5 dB at 356 kHz
 
-These figures come from build/sky130/calculator_report.txt of ``make`` at commit 8db2a2d. The same check with the case of 200 nA beside the full-scale one, run from build/sky130/sizing.tcl outside make while the check was written, gave gain margins of 9.3, 9.1 and 9.2 dB on that case, so only the full-scale case is kept. The check takes about 2 CPU-minutes at each corner, because each of its two AC runs solves the operating point again.
+These figures come from build/sky130/calculator_report.txt of ``make`` at the commit that adds the floor of vcb (MBXF). The same check with the case of 200 nA beside the full-scale one, run from build/sky130/sizing.tcl outside make while the check was written, gave gain margins of 9.3, 9.1 and 9.2 dB on that case, so only the full-scale case is kept. The check takes about 2 CPU-minutes at each corner, because each of its two AC runs solves the operating point again.
 
 Calculator benches
 ~~~~~~~~~~~~~~~~~~
@@ -656,7 +665,7 @@ Each case holds for a slot of 500 us. Its input currents ramp from the case befo
 
 The transient agrees with the operating points. At tt the static bench read 8.4665 nA as its largest error and 36.5125 uA of supply, where the DC sweep of commit f0fba61 had read 8.46645 nA and 36.5125 uA, and its full-scale case read -2.5218 nA against -2.52176 nA.
 
-The results below are from ``signoff sim signoff/edc_sky130.toml BENCH --schematic --corner C --samples 0`` at commit 8db2a2d, apart from the ripple stand-in, whose bench is unchanged since commit f0fba61 and whose figures come from that commit's runs.
+The results below are from ``signoff sim signoff/edc_sky130.toml BENCH --schematic --corner C --samples 0`` at the commit that adds the floor of vcb (MBXF), apart from the ripple stand-in, whose bench is unchanged since commit f0fba61 and whose figures come from that commit's runs.
 
 .. list-table::
    :header-rows: 1
@@ -668,14 +677,14 @@ The results below are from ``signoff sim signoff/edc_sky130.toml BENCH --schemat
      - ff
    * - static error
      - 24 nA
-     - 8.47 nA
-     - 11.81 nA
-     - 9.28 nA
+     - 8.46 nA
+     - 11.73 nA
+     - 9.31 nA
    * - supply current
      - 40 uA
-     - 36.5 uA
-     - 35.5 uA
-     - 37.3 uA
+     - 36.6 uA
+     - 35.6 uA
+     - 37.5 uA
    * - nearest errors
      - 0
      - 0
@@ -689,7 +698,7 @@ The results below are from ``signoff sim signoff/edc_sky130.toml BENCH --schemat
    * - vdd shift
      - 2 %
      - 0.056 %
-     - 0.162 %
+     - 0.161 %
      - 0.038 %
    * - ripple stand-in, 1 MHz
      - 3 % (locked rows on the aggressor bench)
@@ -702,17 +711,17 @@ The results below are from ``signoff sim signoff/edc_sky130.toml BENCH --schemat
      - 14.18 %
      - 11.65 %
 
-The static bench meets its three rows at every corner on the schematic. At tt the largest error is -8.47 nA at the one-pixel case pixel_black_p1 and the exact matches read 0.23 to 0.27 nA. At ff the largest is -9.28 nA at the full-scale case, with the exact matches at 5.93 nA. At ss it is -11.81 nA at the full-scale case. Every recognition set finds its nearest template at both out voltages at every corner. The largest drift was 0.022 nA, at ss.
+The static bench meets its three rows at every corner on the schematic. At tt the largest error is -8.46 nA at the one-pixel case pixel_black_p1 and the exact matches read 0.23 to 0.27 nA. At ff the largest is -9.31 nA at the full-scale case, with the exact matches at 5.78 nA. At ss it is -11.73 nA at the full-scale case. Every recognition set finds its nearest template at both out voltages at every corner. The largest drift was 0.022 nA, at ss.
 
-The settle row fails because each unit inside the calculator settles in about 1 us, as the unit's own step bench shows, and no step of the measured round settles within its slot at any corner. The vdd shift is met at every corner. The DC sweep of the earlier vdd bench had read 5.76 % at ss on the case of 200 nA, where the transient reads 0.070 %. The ripple stand-in reads three to five times the limit at every corner, as finding R24 of the review expects of gate networks and loops referenced to ground.
+The settle row fails because each unit inside the calculator settles in about 1 us, as the unit's own step bench shows, and no step of the measured round settles within its slot at any corner. The vdd shift is met at every corner. The DC sweep of the earlier vdd bench had read 5.76 % at ss on the case of 200 nA, where the transient reads 0.069 %. The ripple stand-in reads three to five times the limit at every corner, as finding R24 of the review expects of gate networks and loops referenced to ground.
 
-With the floor, the calculator solves I_D (I_D + I_0) = S + (I_D + I_0) E, where S is the sum of the squared differences and E the sum of the units' errors. At full scale the static bench's readings of 597.48, 588.19 and 590.72 nA at tt, ss and ff therefore imply E of 7.3, -11.1 and -6.1 nA, or 0.81, -1.24 and -0.67 nA a unit, the mirrors of the summing node and of the output copy included. The sizing report predicts 4.25, 3.87 and 2.39 nA at the unit's full-scale points, and operating points of the unit's netlist read 3.33, 3.16 and 1.17 nA there (Predicted error). The unit's figures are taken with the out pin at 0.2 or 0.6 V and a divisor of 600 nA, while inside the calculator each unit drains into the summing node and sees a divisor of I_D + I_0. The tool does not predict the calculator's error itself, and these three figures are the comparison that exists.
+With the floor, the calculator solves I_D (I_D + I_0) = S + (I_D + I_0) E, where S is the sum of the squared differences and E the sum of the units' errors. At full scale the static bench's readings of 597.47, 588.27 and 590.69 nA at tt, ss and ff therefore imply E of 7.3, -11.0 and -6.1 nA, or 0.81, -1.22 and -0.68 nA a unit, the mirrors of the summing node and of the output copy included. The sizing report predicts 4.24, 3.88 and 2.39 nA at the unit's full-scale points, and operating points of the unit's netlist read 3.32, 3.18 and 1.16 nA there (Predicted error). The unit's figures are taken with the out pin at 0.2 or 0.6 V and a divisor of 600 nA, while inside the calculator each unit drains into the summing node and sees a divisor of I_D + I_0. The tool does not predict the calculator's error itself, and these three figures are the comparison that exists.
 
-The architecture adds a copy of I_0/2 at the output where it helps. It would move every reading up by 6.25 nA. From the readings above, the largest error would fall from 8.47 to about 6.5 nA at tt and from 11.81 to about 6.4 nA at ss, and rise from 9.28 to about 12.2 nA at ff, where the exact matches already read 5.93 nA. The largest over the three corners would rise from 11.81 to about 12.2 nA, so the copy is not added.
+The architecture adds a copy of I_0/2 at the output where it helps. It would move every reading up by 6.25 nA. From the readings above, the largest error would fall from 8.46 to about 6.5 nA at tt and from 11.73 to about 6.4 nA at ss, and rise from 9.31 to about 12.0 nA at ff, where the exact matches already read 5.78 nA. The largest over the three corners would rise from 11.73 to about 12.0 nA, so the copy is not added.
 
-In those runs, with nine runs sharing eight cores, the static bench took 474, 641 and 358 s at tt, ss and ff, the settle bench 414, 455 and 391 s and the vdd bench 63, 76 and 46 s.
+In the runs of commit 8db2a2d, with nine runs sharing eight cores, the static bench took 474, 641 and 358 s at tt, ss and ff, the settle bench 414, 455 and 391 s and the vdd bench 63, 76 and 46 s.
 
-``signoff run signoff/edc_sky130.toml -j 6`` at commit 8db2a2d ran 29 simulations, whose run times add up to 361 minutes with six at a time on eight shared cores, and took 5,034 s. Its lock and faults checks passed. Its vdd bench gave no figure, because signoff requires a bench that the corners' vdd bears on to use {vdd}, and the bench then stepped the supply with its own source. The bench now puts a source in series with {vdd}, and ``signoff sim`` of it at tt, ss and ff gave the figures above again. The full run therefore does not fit the 90 CPU-minutes of CI, and .ci/run holds the vdd row at tt on the schematic with ``signoff sim`` (Known weaknesses).
+``signoff run signoff/edc_sky130.toml -j 6`` at commit 8db2a2d ran 29 simulations, whose run times add up to 361 minutes with six at a time on eight shared cores, and took 5,034 s. Its lock and faults checks passed. Its vdd bench gave no figure, because signoff requires a bench that the corners' vdd bears on to use {vdd}, and the bench then stepped the supply with its own source. The bench now puts a source in series with {vdd}, and the figures above come from it. The full run therefore does not fit the 90 CPU-minutes of CI, and .ci/run holds the vdd row at tt on the schematic with ``signoff sim`` (Known weaknesses).
 
 Mismatch of the calculator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -722,7 +731,7 @@ The Monte Carlo row of the same sign-off run, 20 samples of the static bench at 
 Results
 -------
 
-The layout is drawn by layout/sky130/sqdiv.tcl, whose writer places each floating gate with its devices and networks as a cluster and joins the rows by local risers. The outline is 50,535 um2 with 2,764 fF of extracted wiring. The sign-off run, ``signoff run signoff/sqdiv_sky130.toml`` as .ci/run calls it, passed Magic and KLayout DRC, netgen LVS and extraction, and simulated the rows below on the extracted layout. The first unit's figures, from the sign-off run of the first release, are given beside them.
+The layout is drawn by layout/sky130/sqdiv.tcl, whose writer places each floating gate with its devices and networks as a cluster and joins the rows by local risers. The outline is 51,385 um2 with 2,799 fF of extracted wiring. The sign-off run, ``signoff run signoff/sqdiv_sky130.toml`` as .ci/run calls it, passed Magic and KLayout DRC, netgen LVS and extraction, and simulated the rows below on the extracted layout. The first unit's figures, from the sign-off run of the first release, are given beside them.
 
 .. list-table::
    :header-rows: 1
@@ -737,28 +746,28 @@ The layout is drawn by layout/sky130/sqdiv.tcl, whose writer places each floatin
      - 1 % of 600 nA
      - 0.86 %
      - 0.59 %
-     - 0.99 %
+     - 0.98 %
      - 1.99 %, 4.37 %, 2.66 %
    * - supply current
      - 3.5 uA
-     - 3.30 uA
-     - 3.21 uA
-     - 3.41 uA
+     - 3.32 uA
+     - 3.22 uA
+     - 3.42 uA
      - 3.67 uA, 3.58 uA, 3.77 uA
    * - settling
      - 300 ns
-     - 951 ns
-     - 1197 ns
-     - 1298 ns
+     - 954 ns
+     - 1211 ns
+     - 1336 ns
      - 2465 ns, not settled in the 3 us slot, 2349 ns
    * - area (stretch)
      - 4000 um2
-     - 50,535 um2
+     - 51,385 um2
      -
      -
      - 37,929 um2
 
-The transfer and supply rows are met at the three corners. The transfer error at ff is 5.96 nA of the 6 nA allowed, at (300, 100, 200) nA with the out pin at 0.6 V. On the schematic the error at that point moves from -2.8 to -5.9 nA as the pin rises from 0.2 to 0.6 V, and the drains of M1 and M2 rise by about 6 mV through their cascodes. Cascodes of 48/2 um in place of 24/1 um halved that rise but moved the error by only 0.02 nA, so most of the dependence lies elsewhere and has not been located. The drain-voltage model predicts -3.34 nA there. The settling row stays in signoff/pending. The area goes mostly into the gate networks, 22 MiM capacitors of 7 um square and 13.2 mm of resistor poly, and the routing between them.
+The transfer and supply rows are met at the three corners. The transfer error at ff is 5.85 nA of the 6 nA allowed, at (300, 100, 200) nA with the out pin at 0.6 V. In operating points of the schematic with the tool's model header, the error at that point moves from -2.45 to -5.76 nA as the pin rises from 0.2 to 0.6 V, and the drains of M1 and M2 rise by about 6 mV through their cascodes. Cascodes of 48/2 um in place of 24/1 um halved that rise but moved the error by only 0.02 nA, so most of the dependence lies elsewhere and has not been located. The drain-voltage model predicts -3.24 nA there. The settling row stays in signoff/pending. The area goes mostly into the gate networks, 22 MiM capacitors of 7 um square and 13.2 mm of resistor poly, and the routing between them.
 
 The transfer bench holds each grid point for 50 us in one transient and reads the output 10 ns and 2 us before the end of the hold. The worse of the two readings counts, so that an output still moving is an error.
 
@@ -783,7 +792,7 @@ The settling row was tried three times. Each attempt was a full sizing, layout a
      - 951 ns, 1197 ns, 1298 ns
      - no ringing, and the slow part is the loops at the step's low point
 
-The third attempt shows why the row is out of reach with this topology at this supply. A loop's crossover is set by the forced device's transconductance over the Miller capacitor, so it falls with the forced current. At the step's low point the P loop carries about half of its largest current and the N loop carries only I_c, a twelfth of its largest. The Miller capacitors must hold 60 degrees at the largest current under the wire load, and so the P loop's time there is 392 ns at tt and the N loop's is 2.01 us. A faster second pole needs more current in the second stages, and the supply row has 0.09 uA left at ff.
+The third attempt shows why the row is out of reach with this topology at this supply. A loop's crossover is set by the forced device's transconductance over the Miller capacitor, so it falls with the forced current. At the step's low point the P loop carries about half of its largest current and the N loop carries only I_c, a twelfth of its largest. The Miller capacitors must hold 60 degrees at the largest current under the wire load, and so the P loop's time there is 390 ns at tt and the N loop's is 2.00 us. A faster second pole needs more current in the second stages, and the supply row has 0.08 uA left at ff.
 
 The transfer row was met at the third attempt after the hold of the transfer bench was lengthened from 10 to 50 us. At 10 us the same netlist read 3.1 % at tt and ss, because the step of the divisor from 600 to 200 nA with v above u had not recovered (below). Two changes for the out-pin dependence at ff were tried on the schematic by operating points at (300, 100, 200) nA with the out pin at 0.6 V, and neither was kept. A native cascode on the output sink moved the error from -5.91 to -5.71 nA, and cascodes of 48/2 in place of 24/1 moved it to -5.89 nA.
 
@@ -856,9 +865,9 @@ The translinear part comes mostly from the cascode law. A probe that held every 
 Known weaknesses
 ----------------
 
-The wire load in kits/sky130.tcl was extracted from the layout of the second attempt. The layout of the third attempt, with its larger Miller capacitors, extracts 2,764 fF of wiring against 2,481 fF, and its loops were checked with the older figures.
+The wire load in kits/sky130.tcl was extracted from the layout of the second attempt. The present layout extracts 2,799 fF of wiring against 2,481 fF, and its loops were checked with the older figures.
 
-After a step of the divisor from 600 to 200 nA with v above u, the output takes about 40 us to recover at ss after extraction and 10 to 20 us at tt. The test recovery-1.1 holds the schematic at ss to the transfer row's 6 nA within 10 us and is a listed miss, with 59.4 nA against 51.6 nA at rest.
+After a step of the divisor from 600 to 200 nA with v above u, the extracted unit takes 36 us at ss and 13 us at tt to come within the transfer row's 6 nA of its final output. The test recovery-1.1 holds the schematic at ss to the same band within 10 us and is a listed miss, with 59.7 nA against 51.5 nA at rest.
 
 The unit's own sign-off configuration has no mismatch row, and its sizing draws mismatch only for the translinear device, for the bounds of eq. 32 and 36 (Mismatch bounds). Under the kit's mismatch models the unit and the calculator miss their figures by far on some draws (Mismatch of the calculator).
 

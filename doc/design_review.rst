@@ -129,9 +129,13 @@ The first unit missed its three binding rows. Runs of its netlist located the ca
      - The V_X line of the sizing report, and the transfer bench with the out pin at both ends of its range.
    * - R14
      - The unit's row does not fit the calculator at full scale.
-     - The sizing stage predicts the error at the two full-scale points with every drain at its own voltage and prints it against 2.7 nA at every condition. It is not asserted, because the unit misses it (4.25 nA at tt), and five netlist variants did not bring the schematic under 2.7 nA at all three corners (doc/design.rst, Attempts, which also breaks the error down into its translinear and mirror parts).
+     - The sizing stage predicts the error at the two full-scale points with every drain at its own voltage and prints it against 2.7 nA at every condition. It is not asserted, because the unit misses it (4.24 nA at tt), and five netlist variants did not bring the schematic under 2.7 nA at all three corners (doc/design.rst, Attempts, which also breaks the error down into its translinear and mirror parts).
      - The full-scale line of the sizing report, full_scale_na of the transfer bench, and the listed miss sizing-11.5. In the calculator, the full-scale case of the static bench reads -2.52, -11.81 and -9.28 nA at tt, ss and ff against the 24 nA of the static row (``signoff sim`` at commit 8db2a2d).
    * - R15
      - The class-AB split is slower, not faster.
      - The split stays class-B. The rectifier feeds both forced loops alike, so its errors move both forced currents together.
      - The transfer bench.
+   * - Issue 23
+     - At an exact match a calculator unit runs on I_0 alone, and translinear V_SD fell below 4 U_T at 85 C.
+     - A copy of the ibias diode floors vcb.
+     - floor_saturation_v in the sizing report.

@@ -309,6 +309,72 @@ namespace eval ::apart::test::predict {
         return $far
     } -result {}
 
+    # The cascode bias and its floor current in the drain model, against an
+    # operating point of the netlist at tt with the divisor at the
+    # calculator's floor, where the floor carries most of vcb's current.
+    variable floor_values {}
+
+    proc floor_run {} {
+        variable root
+        variable kit
+        variable design
+        variable scratch
+        variable floor_values
+        if {[llength $floor_values]} {
+            return $floor_values
+        }
+        set condition [lindex [::apart::kit::conditions $kit] 0]
+        set model [dict get $kit devices nmirror]
+        set data [file join $scratch floor.txt]
+        lassign [lindex [::apart::sizing::floor_points $kit $design] 1] u v d
+        set lines [list "* floor of the cascode bias"]
+        lappend lines {*}[::apart::simulate::header $kit $condition] \
+            ".include [file join $root cells sky130 sqdiv.spice]" \
+            "vdd vdd 0 [lindex $condition 2]" "vsource source 0 1.8" \
+            "x1 vdd 0 u v d out ibias sqdiv" \
+            "iu source u $u" "iv source v $v" "id source d $d" \
+            "ib source ibias [dict get $design ibias]" "vout out 0 0.4" \
+            .control "set num_threads=1" op \
+            "echo floor \$&@m.x1.xmbxf.m$model\[id\] > $data" "echo vcb \$&v(x1.vcb) >> $data" .endc .end
+        ::apart::sizing::RunDecks [dict create floor [join $lines \n]] $scratch
+        set channel [open $data]
+        set values [read $channel]
+        close $channel
+        foreach key {floor vcb} {
+            if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
+                return -code error "no $key in $data"
+            }
+        }
+        set floor_values [list [expr {abs([dict get $values floor])}] [dict get $values vcb] $d]
+    }
+
+    test predict-5.1 {predicted floor current of the cascode bias within 10 % of the netlist at tt} -body {
+        variable kit
+        variable devices
+        variable design
+        lassign [floor_run] simulated
+        set predicted [dict get [::apart::sizing::drain_parts $devices tt $kit $design] floor]
+        if {abs($predicted - $simulated) <= 0.1 * $simulated} {
+            return {}
+        }
+        format "predicted %.2f nA, simulated %.2f nA" [expr {$predicted * 1e9}] [expr {$simulated * 1e9}]
+    } -result {}
+
+    # A factor of two in the bias diode's current moves vcb by n U_T ln 2,
+    # about 50 mV at tt.
+    test predict-5.2 {predicted cascode bias at the floor within 15 mV of the netlist at tt} -body {
+        variable kit
+        variable devices
+        variable design
+        lassign [floor_run] - simulated d
+        set parts [::apart::sizing::drain_parts $devices tt $kit $design]
+        set predicted [::apart::sizing::bias_voltage [dict get $parts bias] $design 1.2 $d [dict get $parts floor]]
+        if {abs($predicted - $simulated) <= 0.015} {
+            return {}
+        }
+        format "predicted %.4f V, simulated %.4f V" $predicted $simulated
+    } -result {}
+
     file delete -force $scratch
     cleanupTests
 }

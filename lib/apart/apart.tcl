@@ -90,6 +90,11 @@ proc ::apart::report {result {kind follower}} {
         lassign [dict get $entry settling] up down
         lappend lines [format "%-13s predicted settling %.0f ns (up %.0f ns, down %.0f ns) against %.0f ns, printed and not asserted" \
             $name [expr {max($up, $down) * 1e9}] [expr {$up * 1e9}] [expr {$down * 1e9}] [expr {$::apart::sizing::settling_limit * 1e9}]]
+        if {[dict exists $entry starts]} {
+            dict for {case count} [dict get $entry starts] {
+                lappend lines [format "%-13s %s read from start %d of its loop-gain deck, the earlier ones reading a dead loop" $name $case $count]
+            }
+        }
     }
     dict for {name entry} [dict get $result prediction] {
         lappend lines [format "%-13s predicted core error with equal drains, largest %.3g nA" $name [expr {[dict get $entry worst] * 1e9}]]

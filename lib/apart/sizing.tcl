@@ -32,6 +32,9 @@ namespace eval ::apart::sizing {
     # follower's bias
     variable loading_share 0.5
 
+    # further starts of a loop deck whose first solution reads a dead loop
+    variable loop_starts 3
+
     # the settling row's band, a share of the final output, and its limit
     variable settling_band 0.02
     variable settling_limit 300e-9
@@ -68,6 +71,7 @@ proc ::apart::sizing::design_defaults {} {
         standing_units 1 \
         tcascode {w 24 l 1} \
         cascode_bias {w 1 l 5} \
+        cascode_floor {w 0.42 l 6} \
         capacitor {w 4.5 l 4.5} \
         resistor {l 600} \
         resistance 4.4e6 \
@@ -81,7 +85,7 @@ proc ::apart::sizing::design_defaults {} {
         load {w 2 l 1} \
         stage {w 1 l 1} \
         cross {bottom {w 0.42 l 6} top {w 0.42 l 0.9}} \
-        units {cascode_bias 1 input 4 divisor_input 8 static_feed 2 static_source 4 rectifier 2 stage 2} \
+        units {cascode_bias 1 cascode_floor 1 input 4 divisor_input 8 static_feed 2 static_source 4 rectifier 2 stage 2} \
         loops {
             P {ratio 2 load 4 miller 2.2 follower {w 1 l 0.8} bias 15}
             N {ratio 2 load 2 miller 3.5 follower {w 1 l 0.8} bias 4}
@@ -184,7 +188,9 @@ proc ::apart::sizing::core_point {translinear design vdd u v d} {
 # Devices of the drain-voltage model at one condition.
 proc ::apart::sizing::drain_parts {devices name kit design} {
     set cross [dict get $design cross]
+    set static [device $devices $name $kit nmirror [dict get $design static bottom]]
     dict create \
+        floor [floor_current [device $devices $name $kit nmirror [dict get $design cascode_floor]] $static $design] \
         translinear [device $devices $name $kit translinear [dict get $design translinear]] \
         cascode [device $devices $name $kit tcascode [dict get $design tcascode]] \
         bias [device $devices $name $kit tcascode [dict get $design cascode_bias]] \
@@ -192,7 +198,22 @@ proc ::apart::sizing::drain_parts {devices name kit design} {
         sink [device $devices $name $kit nmirror [dict get $cross bottom]] \
         native [device $devices $name $kit follower [dict get $cross top]] \
         composite [expr {[::apart::kit::buffer_role $kit] eq "driver"}] \
-        static [device $devices $name $kit nmirror [dict get $design static bottom]]
+        static $static
+}
+
+# The floor current of the cascode bias: the floor devices copy the ibias
+# diode, whose composite bottom sits at the lower drain sweep.
+proc ::apart::sizing::floor_current {floor static design} {
+    set gate [::apart::fit::vgs_at $static [dict get $design ibias] 0.15]
+    expr {[dict get $design units cascode_floor] * [::apart::fit::current_at $floor $gate 0.6]}
+}
+
+# The cascode bias vcb at divisor d: its diode carries a share of the
+# divisor and the floor current.
+proc ::apart::sizing::bias_voltage {bias design vdd d floor} {
+    set units [dict get $design units]
+    set reference [expr {$d * [dict get $units cascode_bias] / double([dict get $units divisor_input]) + $floor}]
+    expr {$vdd - [::apart::fit::vgs_at $bias $reference 0.6]}
 }
 
 # Source of a translinear cascode carrying current I with its drain at
@@ -330,9 +351,8 @@ proc ::apart::sizing::drain_point {parts design vdd u v d out} {
     set units [dict get $design units]
     set f [forced $design $u $v $d]
 
-    # cascode bias from the divisor
-    set reference [expr {$d * [dict get $units cascode_bias] / double([dict get $units divisor_input])}]
-    set bias [expr {$vdd - [::apart::fit::vgs_at [dict get $parts bias] $reference 0.6]}]
+    # cascode bias from the divisor and its floor
+    set bias [bias_voltage [dict get $parts bias] $design $vdd $d [dict get $parts floor]]
 
     # forced devices, their cascodes draining into the loop mirrors
     set drives {}
@@ -1039,26 +1059,62 @@ proc ::apart::sizing::LoopCases {kit} {
 
 # crossover and margin of every loop case at every condition
 proc ::apart::sizing::LoopGains {kit devices design prediction geometry directory} {
+    variable loop_starts
     set netlist [loaded_netlist $kit $geometry]
-    set decks {}
+    set runs {}
     foreach condition [::apart::kit::conditions $kit] {
         set name [lindex $condition 0]
         foreach case [LoopCases $kit] {
             set label [lindex $case 0]
-            dict set decks ${name}_$label [::apart::simulate::loop_gain $kit $condition $netlist \
-                [list $case] [dict get $design ibias] loop_$name \
-                [Nodesets $kit $devices $design $prediction $name [lindex $case 2]]]
+            dict set runs ${name}_$label [list $condition $case \
+                [dict merge [Nodesets $kit $devices $design $prediction $name [lindex $case 2]] \
+                    [BiasNodeset $kit $devices $design $name [lindex $case 2]]]]
         }
     }
-    RunDecks $decks $directory [dict get $kit models osdi]
+
+    # Newton from the starting voltages can settle on a DC solution with
+    # nodes hundreds of volts outside the rails, where the loop reads dead
+    # at the lowest frequency. Such a case runs again with its start for
+    # vcb moved by 10 mV, a fixed number of times.
+    set decks {}
+    set starts {}
+    set pending [dict keys $runs]
+    for {set attempt 0} {$attempt <= $loop_starts && [llength $pending]} {incr attempt} {
+        set again {}
+        foreach key $pending {
+            dict set starts $key [expr {$attempt + 1}]
+            lassign [dict get $runs $key] condition case start
+            dict set start vcb [expr {[dict get $start vcb] + 0.01 * $attempt}]
+            dict set again $key [::apart::simulate::loop_gain $kit $condition $netlist \
+                [list $case] [dict get $design ibias] loop_[lindex $condition 0] $start]
+        }
+        RunDecks $again $directory [dict get $kit models osdi]
+        set decks [dict merge $decks $again]
+        set pending [DeadLoops $directory $pending]
+    }
     set result {}
     dict for {key text} $decks {
         regexp {^(.*)_([a-z])$} $key -> name label
         set rows [::apart::simulate::parse_loop_gain [file join $directory loop_${name}_$label.txt]]
         dict set result $name $label [dict create rows $rows margin [::apart::simulate::phase_margin $rows] \
-            gain [::apart::simulate::gain_margin $rows]]
+            gain [::apart::simulate::gain_margin $rows] starts [dict get $starts $key]]
     }
     return $result
+}
+
+# the loop cases, keyed CONDITION_LABEL, whose return ratio is one or less
+# at the lowest frequency
+proc ::apart::sizing::DeadLoops {directory keys} {
+    lmap key $keys {
+        if {![regexp {^(.*)_([a-z])$} $key -> name label]} {
+            return -code error "no loop case in \"$key\""
+        }
+        set rows [::apart::simulate::parse_loop_gain [file join $directory loop_${name}_$label.txt]]
+        if {[lindex $rows 0 1] > 1.0} {
+            continue
+        }
+        set key
+    }
 }
 
 # The Miller capacitor each loop needs for the target margin at every
@@ -1227,6 +1283,15 @@ proc ::apart::sizing::Nodesets {kit devices design prediction name point} {
     return $result
 }
 
+# A start for vcb beside the nodes. Without it the N loop's deck at
+# fs_hot_high, with the floor on vcb, solved to nodes hundreds of volts
+# outside the rails.
+proc ::apart::sizing::BiasNodeset {kit devices design name point} {
+    set vdd [lindex [lsearch -inline -index 0 [::apart::kit::conditions $kit] $name] 2]
+    set parts [drain_parts $devices $name $kit $design]
+    dict create vcb [bias_voltage [dict get $parts bias] $design $vdd [lindex $point 2] [dict get $parts floor]]
+}
+
 # key -> operating points, read from the data file beside each deck
 proc ::apart::sizing::ReadOperating {paths count} {
     set result {}
@@ -1284,7 +1349,8 @@ proc ::apart::sizing::Operating {kit devices design prediction geometry director
                     set point [lindex $points $index]
                     dict set again op_${name}_$index [::apart::simulate::operating $kit $condition $netlist \
                         $transistors [list $point] [dict get $design ibias] op_${name}_$index.txt \
-                        [Nodesets $kit $devices $design $prediction $name $point]]
+                        [dict merge [Nodesets $kit $devices $design $prediction $name $point] \
+                            [BiasNodeset $kit $devices $design $name $point]]]
                     break
                 }
             }
@@ -1538,6 +1604,9 @@ proc ::apart::sizing::size {kit devices passives directory {overrides {}}} {
             check figures $case $name phase_margin_deg $margin min $phase_limit
             check figures $case $name gain_margin_db $gain min $gain_limit
             dict set report $name loops $label [list $crossover $margin $gain]
+            if {[dict get $values starts] > 1} {
+                dict set report $name starts $case [dict get $values starts]
+            }
         }
 
         # node times on the path of the step

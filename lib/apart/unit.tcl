@@ -46,10 +46,18 @@ proc ::apart::unit::geometry {kit design {cell sqdiv}} {
     set records {}
     set units [dict get $design units]
 
-    # bias from ibias for the PMOS loads of the second stages, which only
-    # the follower has
+    # the ibias diode
     set role [::apart::kit::buffer_role $kit]
     Composite BI static ibias ibias 1 bias
+
+    # A floor from ibias into the cascode bias vcb. At the calculator's
+    # floor the divisor copy alone is a few nA, near the bias diode's
+    # leakage at 85 C, and vcb would rise to within 0.1 V of vdd.
+    Add MBXF [dict get $models nmirror] {vcb ibias vss vss} [dict get $design cascode_floor] bias \
+        [dict get $units cascode_floor]
+
+    # bias from ibias for the PMOS loads of the second stages, which only
+    # the follower has
     if {$role eq "follower"} {
         Composite BL static ibias vbl 1 bias
         Add MPL [dict get $models pmirror] {vbl vbl vdd vdd} [dict get $design load] bias
