@@ -600,6 +600,8 @@ Operating points of this netlist as commit 0776c6a writes it, with the sized sqd
 
 The summing node sat between 0.27 and 0.58 V at tt and ff. At ss the operating point lands in a state with I_D near zero, the PMOS divisor diode 0.1 V below vdd and the supply current of the wrong sign, and a 100 us transient from it stays there. Each unit then has only the floor of 12.5 nA as its divisor, far below the 200 nA that it is sized for. In that state the cascode bias vcb of unit 1 sits at 0.963 V, 0.14 V below vdd, and its forced nodes V_P and V_D at 0.26 and 0.27 V. A single unit at ss with the same inputs, its divisor stepped down from 600 nA to 12.5 nA by successive operating points, keeps vcb at 0.557 V and gives 187 nA. The unit therefore has a second state at a small divisor at ss, and the calculator's operating point and a 10 us ramp of vdd from zero followed by 90 us at 1.1 V both reach it. The floor or a start-up path must keep the units out of that state. The sign-off benches of the present netlist, whose operating points ngspice solves with its own gmin and gmin stepping, reach the working state at ss in every case (Calculator benches). The second state still exists. The divisor loop's check below, with the unit checks' gmin of 1e-15 and no gmin stepping, brought the operating point at ss to 89.0 nA on the full-scale case and 91.0 nA on the case of 200 nA, before the floor of vcb was added. The floor of vcb from ibias (Core and output) does not remove the state. An operating point of the calculator at ss on the full-scale case with the same solver setting, without wire load, run with ngspice outside the tool at the commit that adds the floor, read 51.8 nA with vcb of unit 1 at 0.962 V.
 
+After power-up the calculator reads near zero for many template slots before it reaches its operating point, at tt and at ss, and readings taken before then are not valid. With a 100 ns supply ramp and the inputs and ibias rising with the supply, the one-pixel case pixel_t1_p4 reads near zero until 22 us after the ramp at tt and 36 us at ss, and comes within 2 % of its operating point after 32 and 58 us. These are transients of the schematic from zero, run as the exact-match step in Calculator benches is.
+
 The units' output devices drain through their cascodes, so their own drains sit at the shared drain voltage V_X inside each unit wherever the summing node lies. The cross-term sink MXO drains at the summing node itself, and its share of the error follows that node's voltage as it follows the out pin in the unit's transfer bench. The summing node is held by the composite diode alone, within the 0.2 to 0.6 V over which the unit's transfer row is met at both ends, and has no regulation of its own.
 
 Each unit is an instance of the subcircuit of its own geometry table. The tables are all the unit's own, so every unit instantiates sqdiv. A table that differs, as under the planted fault double_w_i3, gives that unit a subcircuit sqdiv_uK of its own in edc.spice. The fault repeats the MP record in the table of unit 3, so that unit 3 carries two MP instances. Because ``make edc_sky130`` does not size the unit again, the fault cannot trip a sizing assertion.
@@ -713,7 +715,7 @@ The results below are from ``signoff sim signoff/edc_sky130.toml BENCH --schemat
 
 The static bench meets its three rows at every corner on the schematic. At tt the largest error is -8.46 nA at the one-pixel case pixel_black_p1 and the exact matches read 0.23 to 0.27 nA. At ff the largest is -9.31 nA at the full-scale case, with the exact matches at 5.78 nA. At ss it is -11.73 nA at the full-scale case. Every recognition set finds its nearest template at both out voltages at every corner. The largest drift was 0.022 nA, at ss.
 
-The settle row fails because each unit inside the calculator settles in about 1 us, as the unit's own step bench shows, and no step of the measured round settles within its slot at any corner. The vdd shift is met at every corner. The DC sweep of the earlier vdd bench had read 5.76 % at ss on the case of 200 nA, where the transient reads 0.069 %. The ripple stand-in reads three to five times the limit at every corner, as finding R24 of the review expects of gate networks and loops referenced to ground.
+The settle row fails because each unit inside the calculator settles in about 1 us, as the unit's own step bench shows, and no step of the measured round settles within its slot at any corner. A step out of an exact match fails by far more. With the pattern held at the plus (0 1 0 / 1 1 1 / 0 1 0) and the template stepped from the plus to the vertical bar (0 1 0 / 0 1 0 / 0 1 0), whose distance is 282.8 nA by eq. 6, the output at tt stays near zero for about 1 us after the template edge, rises to 2.2 uA 2 us after it, and still reads 229 nA, 17 % under the 275 nA that it approaches, 4 us after it. In sequenced use the template recalled after an exact match is therefore read wrong. These figures come from a transient of the schematic run with ngspice outside signoff, with the kit's models and reltol of 1e-4, at the commit that adds the floor of vcb. The vdd shift is met at every corner. The DC sweep of the earlier vdd bench had read 5.76 % at ss on the case of 200 nA, where the transient reads 0.069 %. The ripple stand-in reads three to five times the limit at every corner, as finding R24 of the review expects of gate networks and loops referenced to ground.
 
 With the floor, the calculator solves I_D (I_D + I_0) = S + (I_D + I_0) E, where S is the sum of the squared differences and E the sum of the units' errors. At full scale the static bench's readings of 597.47, 588.27 and 590.69 nA at tt, ss and ff therefore imply E of 7.3, -11.0 and -6.1 nA, or 0.81, -1.22 and -0.68 nA a unit, the mirrors of the summing node and of the output copy included. The sizing report predicts 4.24, 3.88 and 2.39 nA at the unit's full-scale points, and operating points of the unit's netlist read 3.32, 3.18 and 1.16 nA there (Predicted error). The unit's figures are taken with the out pin at 0.2 or 0.6 V and a divisor of 600 nA, while inside the calculator each unit drains into the summing node and sees a divisor of I_D + I_0. The tool does not predict the calculator's error itself, and these three figures are the comparison that exists.
 
