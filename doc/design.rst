@@ -867,9 +867,9 @@ The translinear part comes mostly from the cascode law. A probe that held every 
 Known weaknesses
 ----------------
 
-The wire load in kits/sky130.tcl was extracted from the layout of the second attempt. The present layout extracts 2,799 fF of wiring against 2,481 fF, and its loops were checked with the older figures.
+The wire load in kits/sky130.tcl was extracted from the layout of the second attempt. The present layout extracts 2,799 fF of wiring in the sign-off run against 2,481 fF, and its loops were checked with the older figures.
 
-After a step of the divisor from 600 to 200 nA with v above u, the extracted unit takes 36 us at ss and 13 us at tt to come within the transfer row's 6 nA of its final output. The test recovery-1.1 holds the schematic at ss to the same band within 10 us and is a listed miss, with 59.7 nA against 51.5 nA at rest.
+After a step of the divisor from 600 to 200 nA with v above u, the extracted unit takes 36 us at ss and 13 us at tt to come within the transfer row's 6 nA of its final output, in transients of the netlist that ``signoff extract`` writes, run with the tool's model header at the commit that adds the floor of vcb. The test recovery-1.1 holds the schematic at ss to the same band within 10 us and is a listed miss, with 59.7 nA against 51.5 nA at rest.
 
 The unit's own sign-off configuration has no mismatch row, and its sizing draws mismatch only for the translinear device, for the bounds of eq. 32 and 36 (Mismatch bounds). Under the kit's mismatch models the unit and the calculator miss their figures by far on some draws (Mismatch of the calculator).
 

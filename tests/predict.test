@@ -360,15 +360,17 @@ namespace eval ::apart::test::predict {
         format "predicted %.2f nA, simulated %.2f nA" [expr {$predicted * 1e9}] [expr {$simulated * 1e9}]
     } -result {}
 
-    # A factor of two in the bias diode's current moves vcb by n U_T ln 2,
-    # about 50 mV at tt.
+    # A factor of two in the floor current moves the model's vcb by 40 mV
+    # at tt.
     test predict-5.2 {predicted cascode bias at the floor within 15 mV of the netlist at tt} -body {
         variable kit
         variable devices
         variable design
         lassign [floor_run] - simulated d
+        set condition [lindex [::apart::kit::conditions $kit] 0]
         set parts [::apart::sizing::drain_parts $devices tt $kit $design]
-        set predicted [::apart::sizing::bias_voltage [dict get $parts bias] $design 1.2 $d [dict get $parts floor]]
+        set predicted [::apart::sizing::bias_voltage [dict get $parts bias] $design [lindex $condition 2] $d \
+            [dict get $parts floor]]
         if {abs($predicted - $simulated) <= 0.015} {
             return {}
         }

@@ -348,7 +348,6 @@ proc ::apart::sizing::CrossDrain {parts term3} {
 proc ::apart::sizing::drain_point {parts design vdd u v d out} {
     variable scale
     set translinear [dict get $parts translinear]
-    set units [dict get $design units]
     set f [forced $design $u $v $d]
 
     # cascode bias from the divisor and its floor
@@ -1283,9 +1282,7 @@ proc ::apart::sizing::Nodesets {kit devices design prediction name point} {
     return $result
 }
 
-# A start for vcb beside the nodes. Without it the N loop's deck at
-# fs_hot_high, with the floor on vcb, solved to nodes hundreds of volts
-# outside the rails.
+# the predicted vcb at a point, as a starting voltage
 proc ::apart::sizing::BiasNodeset {kit devices design name point} {
     set vdd [lindex [lsearch -inline -index 0 [::apart::kit::conditions $kit] $name] 2]
     set parts [drain_parts $devices $name $kit $design]
